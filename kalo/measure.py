@@ -1,0 +1,348 @@
+# ------------------------------------------------------------------------
+# measure.py
+# Carrier, phase, power and ring edge figures
+# ------------------------------------------------------------------------
+
+import numpy as np
+
+CARRIER_ORDER     = 9        # carrier harmonic of the reference
+RING_STAGES       = 9
+SLOTS             = 18       # ring transitions per reference cycle on one rail
+SLOT_DEGREES      = 360.0 / SLOTS
+POINTS_PER_PERIOD = 128      # resampling density per carrier period
+FLIP_TOLERANCE    = 10.0     # degrees
+SETTLE_BAND       = 10.0     # degrees
+BEFORE_START      = 150e-9
+BEFORE_STOP       = 5e-9
+AFTER_SPAN        = 100e-9
+MIN_SETTLE_CYCLES = 20       # carrier cycles after a toggle
+DATA_CAPTURE      = 10e-9    # data edge search around a nominal toggle
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give a trustworthy figure."""
+
+
+# ---------------------------------------------------------------- helpers
+
+def _check_wave(t, *waves):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("time vector holds fewer than two points")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("time vector is not finite and strictly increasing")
+    checked = [t]
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != t.shape:
+            raise MeasureError(f"waveform has {wave.size} points against {t.size} time points")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError("waveform holds NaN or inf")
+        checked.append(wave)
+    return checked
+
+
+def wrap180(degrees):
+    """Angle folded into [-180, 180)."""
+    return (np.asarray(degrees, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def circular_mean(degrees):
+    """Mean direction of angles in degrees, in [0, 360)."""
+    degrees = np.asarray(degrees, dtype=float)
+    if degrees.size == 0:
+        raise MeasureError("circular mean of no samples")
+    vector = np.mean(np.exp(1j * np.radians(degrees)))
+    return float(np.degrees(np.angle(vector)) % 360.0)
+
+
+def crossings(t, v, level):
+    """Crossing times of a level with linear interpolation, and their signs.
+
+    The detector tracks the state v >= level, so rising (+1) and falling (-1)
+    crossings of one waveform always alternate.
+    """
+    t, v = _check_wave(t, v)
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    v0, v1 = v[index], v[index + 1]
+    times = t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+    signs = np.where(above[index + 1], 1, -1)
+    return times, signs
+
+
+def _time_average(t, v, t0, t1):
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s lies outside the record "
+                           f"{t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    values = np.interp(grid, t, v)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0
+    return float(area / (t1 - t0))
+
+
+# ---------------------------------------------------------------- reference edges
+
+def reference_edges(t, ref, vdd):
+    """Rising crossings of the reference at vdd/2."""
+    times, signs = crossings(t, ref, vdd / 2.0)
+    edges = times[signs > 0]
+    if edges.size < 2:
+        raise MeasureError("reference has fewer than two rising edges")
+    return edges
+
+
+def _window_edges(edges, t0, t1):
+    edges = np.asarray(edges, dtype=float)
+    window = edges[(edges >= t0) & (edges <= t1)]
+    if window.size < 2:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s holds no whole reference cycle")
+    return window
+
+
+# ---------------------------------------------------------------- carrier spectrum
+
+def harmonic_amplitudes(t, vout, edges, t0, t1, orders):
+    """Complex amplitudes of vout at multiples of the reference frequency.
+
+    The window is the whole reference cycles between the first edge at or
+    after t0 and the last edge at or before t1.
+    """
+    t, vout = _check_wave(t, vout)
+    window = _window_edges(edges, t0, t1)
+    cycles = window.size - 1
+    start, stop = window[0], window[-1]
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("reference edges lie outside the record")
+
+    points = cycles * CARRIER_ORDER * POINTS_PER_PERIOD
+    position = np.arange(points) / points
+    samples = np.interp(start + (stop - start) * position, t, vout)
+
+    # The reference frequency is the window's mean, cycles / (stop - start),
+    # so order * f_ref * (time - start) is order * cycles * position.
+    amplitudes = {}
+    for order in orders:
+        kernel = np.exp(-2j * np.pi * order * cycles * position)
+        amplitudes[order] = 2.0 / points * np.sum(samples * kernel)
+    return amplitudes
+
+
+def pout_dbm(t, vout, edges, t0, t1, rload=50.0):
+    """Carrier power in the load, dBm."""
+    carrier = harmonic_amplitudes(t, vout, edges, t0, t1, [CARRIER_ORDER])[CARRIER_ORDER]
+    power = abs(carrier) ** 2 / (2.0 * rload)
+    if power <= 0.0:
+        raise MeasureError("no carrier in the window")
+    return float(10.0 * np.log10(power / 1e-3))
+
+
+def sideband_dbc(t, vout, edges, t0, t1, offset):
+    """Larger sideband at offset reference harmonics from the carrier, dBc."""
+    orders = [CARRIER_ORDER - offset, CARRIER_ORDER, CARRIER_ORDER + offset]
+    amplitudes = harmonic_amplitudes(t, vout, edges, t0, t1, orders)
+    carrier = abs(amplitudes[CARRIER_ORDER])
+    if carrier == 0.0:
+        raise MeasureError("no carrier in the window")
+    sideband = max(abs(amplitudes[orders[0]]), abs(amplitudes[orders[2]]))
+    if sideband == 0.0:
+        return float("-inf")
+    return float(20.0 * np.log10(sideband / carrier))
+
+
+def spur_dbc(t, vout, edges, t0, t1):
+    """Larger sideband one reference frequency (45 MHz) from the carrier."""
+    return sideband_dbc(t, vout, edges, t0, t1, 1)
+
+
+# ---------------------------------------------------------------- carrier phase
+
+def _rising_zero_crossings(t, vout, t0, t1):
+    t, vout = _check_wave(t, vout)
+    mean = _time_average(t, vout, t0, t1)
+    times, signs = crossings(t, vout - mean, 0.0)
+    times = times[signs > 0]
+    return times[(times >= t0) & (times <= t1)]
+
+
+def cycle_phase(t, vout, edges, t0, t1):
+    """Carrier phase at each rising zero crossing, degrees, unwrapped.
+
+    The phase is that of the crossing against nine times the reference,
+    taken from the reference edges on either side of the crossing.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = _rising_zero_crossings(t, vout, t0, t1)
+    times = times[(times >= edges[0]) & (times < edges[-1])]
+    index = np.searchsorted(edges, times, side="right") - 1
+    fraction = (times - edges[index]) / (edges[index + 1] - edges[index])
+    phases = 360.0 * np.mod(CARRIER_ORDER * fraction, 1.0)
+    if phases.size:
+        phases = np.unwrap(phases, period=360.0)
+    return times, phases
+
+
+def slips(t, vout, edges, t0, t1):
+    """Reference cycles without exactly nine carrier cycles, plus full phase turns."""
+    window = _window_edges(edges, t0, t1)
+    start, stop = window[0], window[-1]
+    times = _rising_zero_crossings(t, vout, start, stop)
+
+    counts = np.bincount(np.searchsorted(window, times, side="right") - 1,
+                         minlength=window.size)[:window.size - 1]
+    bad_cycles = int(np.count_nonzero(counts != CARRIER_ORDER))
+
+    _, phases = cycle_phase(t, vout, window, start, stop)
+    turns = int(np.floor((phases.max() - phases.min()) / 360.0)) if phases.size else 0
+    return bad_cycles + turns
+
+
+# ---------------------------------------------------------------- phase flips
+
+def _data_toggles(t, data, vdd, toggle_times):
+    times, _ = crossings(t, data, vdd / 2.0)
+    toggles = []
+    for nominal in toggle_times:
+        if times.size == 0:
+            raise MeasureError("data never crosses vdd/2")
+        nearest = times[np.argmin(np.abs(times - nominal))]
+        if abs(nearest - nominal) > DATA_CAPTURE:
+            raise MeasureError(f"no data edge within {DATA_CAPTURE * 1e9:.0f} ns "
+                               f"of the toggle at {nominal * 1e9:.2f} ns")
+        toggles.append(float(nearest))
+    return toggles
+
+
+def flips_and_settle(t, vout, data, edges, vdd, toggle_times, t_end):
+    """Correct 180 degree flips, and the worst phase settling time in ns."""
+    t, vout, data = _check_wave(t, vout, data)
+    toggles = _data_toggles(t, data, vdd, toggle_times)
+    ends = toggles[1:] + [float(t_end)]
+    if any(end <= toggle for toggle, end in zip(toggles, ends)):
+        raise MeasureError("toggles are not in increasing order before the end of the run")
+    times, phases = cycle_phase(t, vout, edges, toggles[0] - BEFORE_START, t_end)
+    phases = np.mod(phases, 360.0)
+
+    flips = 0
+    worst_settle = 0.0
+    for toggle, end in zip(toggles, ends):
+        before = (times >= toggle - BEFORE_START) & (times <= toggle - BEFORE_STOP)
+        following = (times > toggle) & (times < end)
+        if not np.any(before):
+            raise MeasureError(f"no carrier cycles before the toggle at {toggle * 1e9:.2f} ns")
+        if np.count_nonzero(following) < MIN_SETTLE_CYCLES:
+            raise MeasureError(f"fewer than {MIN_SETTLE_CYCLES} carrier cycles follow "
+                               f"the toggle at {toggle * 1e9:.2f} ns")
+        phase_before = circular_mean(phases[before])
+        phase_after = circular_mean(phases[following & (times >= end - AFTER_SPAN)])
+
+        step = wrap180(phase_after - phase_before)
+        if abs(wrap180(step - 180.0)) <= FLIP_TOLERANCE:
+            flips += 1
+
+        outside = np.abs(wrap180(phases[following] - phase_after)) > SETTLE_BAND
+        if np.any(outside):
+            settle = (times[following][outside][-1] - toggle) * 1e9
+            worst_settle = max(worst_settle, float(settle))
+    return flips, worst_settle
+
+
+# ---------------------------------------------------------------- supply power
+
+def pdd_mw(t, v_vdd, i_vdd, t0, t1):
+    """Mean power delivered by the supply source over a window, mW.
+
+    ngspice gives a source's current as negative while it delivers power, so
+    the delivered power is v * (-i).
+    """
+    t, v_vdd, i_vdd = _check_wave(t, v_vdd, i_vdd)
+    power = _time_average(t, -v_vdd * i_vdd, t0, t1) * 1e3
+    if power <= 0.0:
+        raise MeasureError(f"supply power is {power:.4g} mW, so the source "
+                           "current has the wrong sign or is not the supply's")
+    return power
+
+
+# ---------------------------------------------------------------- ring edges
+
+RING_NODES = [f"p{k}" for k in range(RING_STAGES)] + [f"n{k}" for k in range(RING_STAGES)]
+
+
+def expected_slot(node, direction):
+    """Slot of a ring transition, with slot 0 at the rising edge of p0.
+
+    p_k of an even stage rises at slot k and falls at slot k + 9, p_k of an
+    odd stage falls at k and rises at k + 9, and n_k is the complement.
+    """
+    rail, stage = node[0], int(node[1:])
+    rises_first = (stage % 2 == 0) == (rail == "p")
+    first, second = stage, stage + RING_STAGES
+    if direction > 0:
+        return first if rises_first else second
+    return second if rises_first else first
+
+
+def transition_phases(t, nodes, edges, vdd, t0, t1):
+    """Mean phase of each of the 36 ring transitions against the reference.
+
+    Returns a dict (node, direction) -> degrees in [0, 360), with direction
+    +1 for rising and -1 for falling.
+    """
+    window = _window_edges(edges, t0, t1)
+    cycles = window.size - 1
+    phases = {}
+    for node in RING_NODES:
+        if node not in nodes:
+            raise MeasureError(f"ring node {node} is missing")
+        times, signs = crossings(t, nodes[node], vdd / 2.0)
+        inside = (times >= window[0]) & (times < window[-1])
+
+        for direction in (1, -1):
+            name = f"{node} {'rising' if direction > 0 else 'falling'}"
+            found = times[inside & (signs == direction)]
+            if found.size == 0:
+                raise MeasureError(f"ring transition {name} never occurs, so the ring is not running")
+            index = np.searchsorted(window, found, side="right") - 1
+            phase = 360.0 * (found - window[index]) / (window[index + 1] - window[index])
+            mean = circular_mean(phase)
+
+            # Each occurrence belongs to the cycle of its nominal position,
+            # so an edge that sits near a reference edge is not counted twice.
+            nominal = phase - wrap180(phase - mean)
+            cycle = index + np.rint((nominal - mean) / 360.0).astype(int)
+            consecutive = np.unique(cycle).size == cycle.size and \
+                cycle.max() - cycle.min() + 1 == cycle.size
+            if not consecutive or cycle.size < cycles - 1:
+                raise MeasureError(f"ring transition {name} is missing from or repeated in "
+                                   f"some reference cycles ({cycle.size} in {cycles} cycles)")
+            phases[(node, direction)] = mean
+    return phases
+
+
+def edge_error_deg(t, nodes, edges, vdd, t0, t1):
+    """Largest distance of a ring transition from the 20 degree grid, degrees."""
+    phases = transition_phases(t, nodes, edges, vdd, t0, t1)
+    keys = list(phases)
+    residual = np.array([phases[key] - SLOT_DEGREES * expected_slot(*key) for key in keys])
+
+    # Least squares on wrapped residuals, started from the circular mean.
+    offset = circular_mean(residual)
+    for _ in range(3):
+        offset += float(np.mean(wrap180(residual - offset)))
+    return float(np.max(np.abs(wrap180(residual - offset))))
+
+
+def detuning(t, nodes, edges, vdd, t0, t1):
+    """Detuning d = 18 t_s / T - 1 of the eight uninjected stages."""
+    phases = transition_phases(t, nodes, edges, vdd, t0, t1)
+    slot = {}
+    for (node, direction), phase in phases.items():
+        slot.setdefault(expected_slot(node, direction), []).append(phase)
+    slot_phase = {key: circular_mean(values) for key, values in slot.items()}
+
+    span = RING_STAGES - 1
+    first_half = (slot_phase[span] - slot_phase[0]) % 360.0
+    second_half = (slot_phase[SLOTS - 1] - slot_phase[RING_STAGES]) % 360.0
+    stage_fraction = (first_half + second_half) / (2 * span * 360.0)
+    return float(SLOTS * stage_fraction - 1.0)

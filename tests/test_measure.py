@@ -1,0 +1,508 @@
+# ------------------------------------------------------------------------
+# test_measure.py
+# Known-answer tests of the waveform measurement
+# ------------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from kalo import measure, rawfile
+from kalo.measure import MeasureError
+
+VDD       = 1.8
+F_REF     = 45e6
+PERIOD    = 1.0 / F_REF
+AMPLITUDE = 0.2
+
+
+# ---------------------------------------------------------------- signal builders
+
+def time_grid(stop, step=40e-12, seed=1, extra=()):
+    """Uneven time steps of 0.75 to 1.25 times step, as a simulator gives."""
+    rng = np.random.default_rng(seed)
+    steps = step * (0.75 + 0.5 * rng.random(int(stop / step * 1.4) + 10))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.concatenate((t[t < stop], [stop], extra))
+    return np.unique(t)
+
+
+def reference(t, frequency=F_REF, delay=3e-9):
+    """Square reference whose rising vdd/2 crossings are at delay + m / frequency."""
+    return VDD / 2 * (1 + np.tanh(6 * np.sin(2 * np.pi * frequency * (t - delay))))
+
+
+def carrier(t, frequency=F_REF, phase_deg=0.0, amplitude=AMPLITUDE):
+    return amplitude * np.sin(2 * np.pi * 9 * frequency * t + np.radians(phase_deg))
+
+
+def square(t, events, width=60e-12):
+    """Logic waveform through (time, direction) events with tanh edges."""
+    events = sorted(events)
+    times = np.array([time for time, _ in events])
+    signs = np.array([sign for _, sign in events])
+    after = np.clip(np.searchsorted(times, t), 1, len(times) - 1)
+    nearest = np.where(np.abs(t - times[after - 1]) < np.abs(t - times[after]), after - 1, after)
+    return VDD / 2 * (1 + signs[nearest] * np.tanh((t - times[nearest]) / width))
+
+
+def ring_events(first_lap, second_lap=None):
+    """Transition times in one reference cycle, from the ring's own chain.
+
+    p0 rises at 0, each stage inverts and delays its input, and p0 is p8
+    inverted, so two laps cover the 36 transitions. The laps may have
+    different stage delays, as rising and falling edges do.
+    """
+    laps = (first_lap, second_lap or first_lap)
+    events = {}
+    time, direction = 0.0, 1
+    for lap in range(2):
+        for stage in range(9):
+            if lap or stage:
+                time += laps[lap][stage]
+            events[(f"p{stage}", direction)] = time
+            events[(f"n{stage}", -direction)] = time
+            direction = -direction
+    assert math.isclose(time + laps[0][0], PERIOD, rel_tol=1e-12)
+    return events
+
+
+def ring_nodes(t, ref_edges, events):
+    nodes = {}
+    for name in measure.RING_NODES:
+        node_events = [(edge + events[(name, sign)], sign)
+                       for edge in ref_edges for sign in (1, -1)]
+        nodes[name] = square(t, node_events)
+    return nodes
+
+
+def detuned_delays(detuning):
+    stage = PERIOD / 18 * (1 + detuning)
+    return [PERIOD / 2 - 8 * stage] + [stage] * 8
+
+
+# ---------------------------------------------------------------- raw files
+
+DECK = """rawfile test deck
+.subckt divider top bottom
+r1 top mid 900
+r2 mid bottom 900
+.ends
+v1 vdd 0 pwl(0 0 1n 1.8)
+x1 vdd 0 divider
+.control
+set num_threads=1
+tran 0.1n 10n 0 0.1n
+set filetype=binary
+write binary.raw v(vdd) v(x1.mid) i(v1)
+set filetype=ascii
+write ascii.raw v(vdd) v(x1.mid) i(v1)
+.endc
+.end
+"""
+
+ASCII_RAW = """Title: hand-written ascii raw
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 4
+Variables:
+\t0\ttime\ttime
+\t1\tv(out)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t1.000000e-01
+\t-2.000000e-03
+ 1\t1.000000e-09
+\t2.000000e-01
+\t-2.500000e-03
+ 2\t3.000000e-09
+\t-4.000000e-01
+\t-1.000000e-03
+ 3\t4.000000e-09
+\t5.000000e-01
+\t-3.000000e-03
+"""
+
+
+@pytest.fixture(scope="module")
+def ngspice_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "deck.sp").write_text(DECK)
+    assert shutil.which("ngspice"), "ngspice must be on PATH for the raw file test"
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def test_ngspice_binary_and_ascii_agree(ngspice_raw):
+    binary = rawfile.read(ngspice_raw / "binary.raw")
+    ascii_ = rawfile.read(ngspice_raw / "ascii.raw")
+    assert list(binary) == ["time", "v(vdd)", "v(x1.mid)", "i(v1)"]
+    assert list(ascii_) == list(binary)
+    for name in binary:
+        assert np.allclose(binary[name], ascii_[name], rtol=1e-12, atol=1e-18)
+
+    time = binary["time"]
+    settled = time > 1.5e-9
+    assert time[-1] == pytest.approx(10e-9)
+    assert np.allclose(rawfile.lookup(binary, "vdd")[settled], 1.8)
+    assert np.allclose(rawfile.lookup(binary, "x1.mid")[settled], 0.9)
+    assert np.allclose(rawfile.lookup(binary, "v1#branch")[settled], -1e-3)
+
+
+def test_ngspice_supply_sign_gives_positive_power(ngspice_raw):
+    vectors = rawfile.read(ngspice_raw / "binary.raw", ["vdd", "i(v1)"])
+    power = measure.pdd_mw(vectors["time"], vectors["v(vdd)"], vectors["i(v1)"], 2e-9, 10e-9)
+    assert power == pytest.approx(1.8, rel=1e-9)
+
+
+def test_hand_written_ascii(tmp_path):
+    path = tmp_path / "hand.raw"
+    path.write_text(ASCII_RAW)
+    vectors = rawfile.read(path, ["out", "i(vdd)"])
+    assert list(vectors) == ["time", "v(out)", "i(vdd)"]
+    assert np.array_equal(vectors["time"], [0, 1e-9, 3e-9, 4e-9])
+    assert np.array_equal(rawfile.lookup(vectors, "v(out)"), [0.1, 0.2, -0.4, 0.5])
+    assert np.array_equal(rawfile.lookup(vectors, "vdd#branch"), [-2e-3, -2.5e-3, -1e-3, -3e-3])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        rawfile.read(path)
+
+
+def test_truncated_binary_fails(ngspice_raw, tmp_path):
+    content = (ngspice_raw / "binary.raw").read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(content[:-20])
+    with pytest.raises(MeasureError, match="truncated"):
+        rawfile.read(path)
+
+
+def test_truncated_ascii_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_text(ASCII_RAW.rsplit("\n", 3)[0])
+    with pytest.raises(MeasureError, match="truncated"):
+        rawfile.read(path)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text(ASCII_RAW.replace("No. Variables: 3", "No. Variables three"))
+    with pytest.raises(MeasureError, match="unparsable"):
+        rawfile.read(path)
+    path.write_text("not a raw file\n")
+    with pytest.raises(MeasureError, match="not a raw file"):
+        rawfile.read(path)
+
+
+def test_nan_fails(tmp_path):
+    path = tmp_path / "nan.raw"
+    path.write_text(ASCII_RAW.replace("-4.000000e-01", "nan"))
+    with pytest.raises(MeasureError, match="NaN"):
+        rawfile.read(path)
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "back.raw"
+    path.write_text(ASCII_RAW.replace(" 2\t3.000000e-09", " 2\t0.500000e-09"))
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        rawfile.read(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "hand.raw"
+    path.write_text(ASCII_RAW)
+    with pytest.raises(MeasureError, match="no vector 'ref'"):
+        rawfile.read(path, ["out", "ref"])
+    with pytest.raises(MeasureError, match="no vector"):
+        rawfile.lookup(rawfile.read(path), "xdut.p0")
+
+
+# ---------------------------------------------------------------- carrier power and spurs
+
+def test_reference_edges_interpolated():
+    t = time_grid(200e-9)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    expected = 3e-9 + np.arange(edges.size) * PERIOD
+    assert np.max(np.abs(edges - expected)) < 0.1e-12
+
+
+def test_pout_known_amplitude_and_whole_cycle_window():
+    frequency = 45.1e6
+    first, last = 3e-9 + 2 / frequency, 3e-9 + 22 / frequency
+    t = time_grid(24 / frequency, extra=[first, last])
+    edges = measure.reference_edges(t, reference(t, frequency), VDD)
+
+    # Twice the amplitude outside the 20 whole cycles, so a window that is
+    # one cycle too long reads 0.4 dB high.
+    inside = (t >= first) & (t <= last)
+    vout = carrier(t, frequency, 30.0) * np.where(inside, 1.0, 2.0)
+    t0, t1 = first - 0.4 / frequency, last + 0.4 / frequency
+
+    expected = 10 * math.log10(AMPLITUDE ** 2 / (2 * 50) / 1e-3)
+    assert measure.pout_dbm(t, vout, edges, t0, t1) == pytest.approx(expected, abs=0.05)
+    assert measure.pout_dbm(t, vout, edges, t0, t1, rload=100) == \
+        pytest.approx(expected - 10 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("level", [-33.0, -20.0])
+@pytest.mark.parametrize("upper", [True, False])
+def test_spur_planted_on_one_side(level, upper):
+    t = time_grid(30 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    order = 10 if upper else 8
+    vout = carrier(t) + AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * F_REF * t + 0.7)
+    assert measure.spur_dbc(t, vout, edges, 2e-9, 29 * PERIOD) == pytest.approx(level, abs=0.2)
+
+
+@pytest.mark.parametrize("levels", [(-33.0, -45.0), (-45.0, -33.0)])
+def test_spur_takes_larger_side(levels):
+    t = time_grid(30 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    lower, upper = (AMPLITUDE * 10 ** (level / 20) for level in levels)
+    vout = carrier(t) + lower * np.sin(2 * np.pi * 8 * F_REF * t) + upper * np.sin(2 * np.pi * 10 * F_REF * t)
+    assert measure.spur_dbc(t, vout, edges, 2e-9, 29 * PERIOD) == pytest.approx(-33.0, abs=0.2)
+
+
+def test_second_sideband_apart_from_first():
+    t = time_grid(30 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    vout = carrier(t) + AMPLITUDE * 10 ** (-40 / 20) * np.sin(2 * np.pi * 7 * F_REF * t) \
+        + AMPLITUDE * 10 ** (-50 / 20) * np.sin(2 * np.pi * 10 * F_REF * t)
+    assert measure.sideband_dbc(t, vout, edges, 2e-9, 29 * PERIOD, 2) == pytest.approx(-40.0, abs=0.2)
+    assert measure.spur_dbc(t, vout, edges, 2e-9, 29 * PERIOD) == pytest.approx(-50.0, abs=0.2)
+
+
+def test_window_without_whole_cycle_fails():
+    t = time_grid(30 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    with pytest.raises(MeasureError, match="no whole reference cycle"):
+        measure.pout_dbm(t, carrier(t), edges, 5e-9, 5e-9 + 0.9 * PERIOD)
+
+
+# ---------------------------------------------------------------- phase, flips and slips
+
+def step_phase(t, toggles, steps, taus):
+    """Phase in degrees that moves by each step exponentially after its toggle."""
+    phase = np.full_like(t, 25.0)
+    for toggle, step, tau in zip(toggles, steps, taus):
+        late = t > toggle
+        phase[late] += step * (1 - np.exp(-(t[late] - toggle) / tau))
+    return phase
+
+
+def data_wave(t, toggles, width=100e-12):
+    level = (np.tanh((t - toggles[0]) / width) - np.tanh((t - toggles[1]) / width)) / 2
+    return VDD * level
+
+
+def flip_case(steps, taus, t_end=850e-9, delay=0.2e-9):
+    nominal = [300e-9, 600e-9]
+    toggles = [time + delay for time in nominal]
+    t = time_grid(870e-9)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    vout = carrier(t, phase_deg=step_phase(t, toggles, steps, taus))
+    return measure.flips_and_settle(t, vout, data_wave(t, toggles), edges, VDD, nominal, t_end)
+
+
+def test_cycle_phase_follows_reference():
+    t = time_grid(20 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    times, phases = measure.cycle_phase(t, carrier(t, phase_deg=40.0), edges, 5e-9, 19 * PERIOD)
+    assert times.size > 100
+    # A rising zero crossing of sin(w t + 40 deg) sits 40 degrees before the
+    # reference's carrier grid, and the reference edge is 3 ns late.
+    expected = (-40.0 - 360 * 9 * 3e-9 / PERIOD) % 360
+    assert np.max(np.abs(measure.wrap180(phases - expected))) < 0.01
+
+
+@pytest.mark.parametrize("steps, flips", [
+    ((180, 180), 2), ((180, -180), 2), ((171, 189), 2),
+    ((150, 150), 0), ((180, 150), 1), ((150, 180), 1), ((169, 191), 0),
+])
+def test_flips_counted_only_near_180(steps, flips):
+    assert flip_case(steps, (5e-9, 5e-9))[0] == flips
+
+
+@pytest.mark.parametrize("taus", [(5e-9, 8e-9), (8e-9, 5e-9)])
+def test_settle_is_worst_toggle(taus):
+    carrier_period = PERIOD / 9
+    flips, settle = flip_case((180, 180), taus)
+    band_entry = max(taus) * math.log(18) * 1e9
+    assert flips == 2
+    assert band_entry - 1.05 * carrier_period * 1e9 < settle <= band_entry
+
+
+def test_settle_needs_twenty_cycles():
+    with pytest.raises(MeasureError, match="fewer than 20"):
+        flip_case((180, 180), (5e-9, 5e-9), t_end=630e-9)
+
+
+def test_toggles_out_of_order_fail():
+    t = time_grid(870e-9)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    data = data_wave(t, [300e-9, 600e-9])
+    with pytest.raises(MeasureError, match="increasing order"):
+        measure.flips_and_settle(t, carrier(t), data, edges, VDD, [600e-9, 300e-9], 850e-9)
+
+
+def test_missing_data_toggle_fails():
+    with pytest.raises(MeasureError, match="no data edge"):
+        flip_case((180, 180), (5e-9, 5e-9), delay=15e-9)
+
+
+def test_slips_clean_carrier():
+    t = time_grid(25 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    assert measure.slips(t, carrier(t, phase_deg=77.0), edges, 4e-9, 24 * PERIOD) == 0
+
+
+def test_slips_extra_carrier_cycle():
+    # Inside one reference cycle the phase runs 375 degrees ahead, holds and
+    # falls back to 360, so that cycle holds ten carrier cycles and the phase
+    # spans more than one turn.
+    t = time_grid(25 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    start = edges[10] + 3e-9
+    phase = np.interp(t, start + np.array([0, 8, 13, 17]) * 1e-9, [0, 375, 375, 360])
+    assert measure.slips(t, carrier(t, phase_deg=phase), edges, 4e-9, 24 * PERIOD) == 2
+
+
+def test_slips_dead_carrier_counts_every_cycle():
+    t = time_grid(25 * PERIOD)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    window = edges[(edges >= 4e-9) & (edges <= 24 * PERIOD)]
+    assert measure.slips(t, 1e-3 * np.sin(2 * np.pi * F_REF * t), edges, 4e-9, 24 * PERIOD) == window.size - 1
+
+
+# ---------------------------------------------------------------- supply power
+
+def test_pdd_known_power_on_uneven_grid():
+    # Fine steps while the current flows and coarse ones after, so a plain
+    # sample mean would read about 1.78 mW instead of 0.9 mW.
+    t = np.unique(np.concatenate((np.arange(0, 50e-9, 1e-12), np.arange(50e-9, 100.01e-9, 100e-12))))
+    current = np.where(t < 50e-9, -1e-3, 0.0)
+    vdd = np.full_like(t, 1.8)
+    assert measure.pdd_mw(t, vdd, current, 0.0, 100e-9) == pytest.approx(0.9, rel=2e-3)
+
+
+def test_pdd_ripple_over_window():
+    t = time_grid(200e-9)
+    current = -0.5e-3 * (1 + 0.3 * np.sin(2 * np.pi * F_REF * t))
+    power = measure.pdd_mw(t, np.full_like(t, 1.8), current, 10e-9, 10e-9 + 8 * PERIOD)
+    assert power == pytest.approx(0.9, rel=1e-4)
+
+
+def test_pdd_wrong_sign_fails():
+    t = time_grid(100e-9)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        measure.pdd_mw(t, np.full_like(t, 1.8), np.full_like(t, 0.5e-3), 0.0, 100e-9)
+
+
+# ---------------------------------------------------------------- ring edges
+
+def ring_case(stage_delays, offset_deg=37.0, cycles=10, second_lap=None):
+    ref_edges = 3e-9 + np.arange(-1, cycles + 1) * PERIOD
+    t = time_grid(3e-9 + cycles * PERIOD, step=20e-12)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    chain = ring_events(stage_delays, second_lap)
+    events = {key: time + offset_deg / 360 * PERIOD for key, time in chain.items()}
+    return t, edges, events, ref_edges
+
+
+def ideal_delays():
+    return [PERIOD / 18] * 9
+
+
+def window_of(edges):
+    return edges[1] - 1e-9, edges[-1] + 1e-9
+
+
+@pytest.mark.parametrize("offset_deg", [37.0, -0.5, 359.8])
+def test_edge_error_ideal_ring(offset_deg):
+    t, edges, events, ref_edges = ring_case(ideal_delays(), offset_deg)
+    nodes = ring_nodes(t, ref_edges, events)
+    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) < 0.01
+
+
+def test_edge_error_one_transition_moved():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    events[("p5", 1)] += 2.0 / 360 * PERIOD
+    nodes = ring_nodes(t, ref_edges, events)
+
+    # The least-squares offset takes 2/36 degree, so the moved edge is left
+    # 2 * 35/36 degrees from its slot.
+    error = measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+    assert error == pytest.approx(2.0 * 35 / 36, abs=0.01)
+
+
+def test_edge_error_swapped_nodes():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    nodes["p3"], nodes["p4"] = nodes["p4"], nodes["p3"]
+    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) > 150
+
+
+def test_edge_error_inverted_node():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    nodes["n6"] = VDD - nodes["n6"]
+    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) > 150
+
+
+def test_edge_error_stopped_node_fails():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    nodes["n6"] = np.zeros_like(t)
+    with pytest.raises(MeasureError, match="not running"):
+        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+
+
+def test_edge_error_glitch_fails():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    high = nodes["p2"] > VDD / 2
+    glitch = (t > edges[4] + 8e-9) & (t < edges[4] + 8.3e-9) & high
+    assert np.any(glitch)
+    nodes["p2"] = np.where(glitch, 0.0, nodes["p2"])
+    with pytest.raises(MeasureError, match="repeated"):
+        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+
+
+def test_edge_error_missing_node_fails():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    del nodes["p7"]
+    with pytest.raises(MeasureError, match="p7 is missing"):
+        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+
+
+@pytest.mark.parametrize("detuning", [0.02, -0.02, 0.0])
+@pytest.mark.parametrize("offset_deg", [37.0, -0.5])
+def test_detuning_known_stage_delay(detuning, offset_deg):
+    t, edges, events, ref_edges = ring_case(detuned_delays(detuning), offset_deg)
+    nodes = ring_nodes(t, ref_edges, events)
+    assert measure.detuning(t, nodes, edges, VDD, *window_of(edges)) == pytest.approx(detuning, abs=0.001)
+
+
+def test_detuning_averages_both_half_cycles():
+    # Stages 1 to 8 are 3 % slow on the rising wave of p0 and 1 % slow on
+    # the falling one, so d is their mean of 2 %.
+    t, edges, events, ref_edges = ring_case(detuned_delays(0.03), second_lap=detuned_delays(0.01))
+    nodes = ring_nodes(t, ref_edges, events)
+    assert measure.detuning(t, nodes, edges, VDD, *window_of(edges)) == pytest.approx(0.02, abs=0.001)
