@@ -189,11 +189,27 @@ def slips(t, vout, edges, t0, t1):
     start, stop = window[0], window[-1]
     times = _rising_zero_crossings(t, vout, start, stop)
 
-    counts = np.bincount(np.searchsorted(window, times, side="right") - 1,
-                         minlength=window.size)[:window.size - 1]
+    # Count in cycles shifted half a carrier period away from the mean
+    # crossing, so that a crossing that sits on a reference edge is not
+    # counted in alternate cycles.
+    _, phases = cycle_phase(t, vout, window, start, stop)
+    shift = 0.0
+    if phases.size:
+        shift = np.mod(circular_mean(phases) + 180.0, 360.0) / 360.0 / CARRIER_ORDER
+    periods = np.diff(window)
+    bounds = window + shift * np.concatenate((periods, periods[-1:]))
+    if bounds[-1] > stop:
+        reach = min(bounds[-1], float(np.asarray(t)[-1]))
+        times = _rising_zero_crossings(t, vout, start, reach)
+        if reach < bounds[-1]:
+            bounds = bounds[:-1]
+    if bounds.size < 2:
+        raise MeasureError("window holds no whole shifted reference cycle")
+    inside = times[(times >= bounds[0]) & (times < bounds[-1])]
+    counts = np.bincount(np.searchsorted(bounds, inside, side="right") - 1,
+                         minlength=bounds.size)[:bounds.size - 1]
     bad_cycles = int(np.count_nonzero(counts != CARRIER_ORDER))
 
-    _, phases = cycle_phase(t, vout, window, start, stop)
     turns = int(np.floor((phases.max() - phases.min()) / 360.0)) if phases.size else 0
     return bad_cycles + turns
 

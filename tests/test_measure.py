@@ -383,6 +383,17 @@ def test_slips_extra_carrier_cycle():
     assert measure.slips(t, carrier(t, phase_deg=phase), edges, 4e-9, 24 * PERIOD) == 2
 
 
+def test_slips_carrier_crossing_on_reference_edge():
+    # Rising zero crossings that sit on the reference edges, 2 ps early in
+    # even cycles and 2 ps late in odd ones, are no slips.
+    t = time_grid(25 * PERIOD, step=5e-12)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    cycle = np.floor((t - 3e-9) / PERIOD)
+    jitter = 2e-12 * np.where(cycle % 2 == 0, 1.0, -1.0)
+    wave = AMPLITUDE * np.sin(2 * np.pi * 9 * F_REF * (t - 3e-9 - jitter))
+    assert measure.slips(t, wave, edges, 4e-9, 24 * PERIOD) == 0
+
+
 def test_slips_dead_carrier_counts_every_cycle():
     t = time_grid(25 * PERIOD)
     edges = measure.reference_edges(t, reference(t), VDD)
