@@ -4,6 +4,7 @@
 # Whole-transmitter bench: lock, flips, power, stress
 # ------------------------------------------------------------------------
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -75,7 +76,10 @@ def simulate(conditions, name, code, high_range, stop, toggles, save_all):
     path = os.path.join(folder, "tx.sp")
     with open(path, "w") as handle:
         handle.write(deck(conditions, code, high_range, stop, toggles, save_all))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_batch(path, os.path.join(folder, "ngspice.log"))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"cpu_min_per_us_{name} = {used / 60 / (stop * 1e6):.3f}")
     return folder
 
 

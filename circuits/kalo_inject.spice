@@ -5,7 +5,7 @@
 .subckt kalo_inject vdd vss ref inj_p inj_n
 
 * ---------------------------------------------------------------- squarer
-xq1p r1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ light load on the 1 kohm source
+xq1p r1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ threshold at vdd/2, equal edge delays
 xq1n r1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on the 1 kohm source
 xq2p r2 r1  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharpens the edge
 xq2n r2 r1  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.52 ps=2.52 $ sharpens the edge

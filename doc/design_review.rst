@@ -1,0 +1,118 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst
+.. Findings of the plan reviews and their coverage
+.. ------------------------------------------------------------------------
+
+=========================
+kalo-edge design review
+=========================
+
+1. First review of the plan
+===========================
+
+The plan was reviewed before any circuit was designed. The table below
+keeps each finding with its failing case, its severity, the fix that the
+design carries and the test or run that covers it. Bench names refer to
+``signoff/kalo_tx.toml``; rows marked *own* are rows of that file rather
+than of the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A match that presents 3 to 4 kohm needs over 1 pF of series
+       capacitance, so 220 nH resonates near 306 to 352 MHz and -14 dBm
+       fails at every corner.
+     - high
+     - Board model with a 0.1 pF pad, C1 near 0.5 pF and a small C2, about
+       12 kohm from the match (``benches/kalo_board.spice``). The IP's rf
+       node stays under 0.1 pF.
+     - Rows pout_high and pout_low on the tx bench at tt, ss_cold and
+       ff_hot.
+   * - 2
+     - A low range at 120 uW against 420 uW is 10.9 dB down, so it gives
+       -21 to -25 dBm at the slow corner.
+     - high
+     - Two identical tail halves behind identical switches, so the low
+       range has exactly half the high range's current.
+     - Row pout_low at every corner. The stretch row power_low_stretch is
+       printed.
+   * - 3
+     - A trim search with the reference held low leaves one driven
+       injection device on, which shifts the period by 0.7 to 3.7 %.
+     - high
+     - Free-running runs happen only in the ring bench, with the injection
+       gates tied to vss. No bench holds the reference low.
+     - ``benches/ring.py`` (free session), ``benches/mismatch.py``, and the
+       known-answer tests ``test_detuning_*`` in ``tests/test_measure.py``.
+   * - 4
+     - A binary 5-bit trim with 1.2 % steps spans 1.45:1 against a 2.1 to
+       2.4:1 spread.
+     - high
+     - Segmented trim law in ``kalo_bias`` (trim[4:3] pick a segment,
+       trim[2:0] step in it) fitted to the measured spread.
+     - Own rows on the bias_trim bench (span, steps, order, settling), the
+       recorded sweep ``trim/codes.csv`` from ``make trim`` over the
+       corners and crossings, and the lock rows.
+   * - 5
+     - Small core devices move the whole ring by 2.6 to 4 % (1 sigma), so
+       the recorded code and its neighbours miss lock.
+     - high
+     - Core and mirror devices sized for at most 1 % (1 sigma) of ring
+       frequency. The mismatch bench walks from the recorded code and
+       bisects all codes only when the first run does not lock.
+     - Rows edge_spacing and spur on the mismatch bench (8 samples), which
+       prints each sample's code.
+   * - 6
+     - The edge budget left out the random walk over eight stages and the
+       switching devices, so 99 % of 8-sample sets fail 1 degree.
+     - high
+     - Starving devices sized for 0.3 % current match, switching nfet of
+       2.3 um2 and pfet of 7 um2 in ``kalo_stage``.
+     - Row edge_spacing with 8 samples.
+   * - 7
+     - A stress limit over any two terminals fails by construction at the
+       cascode, and an untrimmed tail would push it past 2 V.
+     - medium
+     - vstress_max covers abs(Vgs), abs(Vgd), abs(Vds) and abs(Vgb) of
+       every device, drain junctions apart. vbtail is mirrored from the
+       trimmed branch.
+     - Own row stress on the tx bench at every corner and in both ranges.
+   * - 8
+     - No short bench could catch an open trim branch, and the CI budget
+       left out the fault reruns.
+     - medium
+     - Own rows on the bias_trim bench, and the fault aimed at them.
+     - ``[[fault]]`` trim_branch_open in ``signoff/kalo_tx.toml``. The CI
+       wall time is measured and given in the README.
+   * - 9
+     - A 2.7 us mismatch sample is shorter than the bias needs to settle
+       after a trim change with several pF on vbp.
+     - medium
+     - One ngspice session per sample with at least 0.5 us of settling
+       after every trim step, and vbn and vbp settling to 0.1 % within
+       0.5 us.
+     - ``benches/mismatch.py``, and the own row trim_settle on the
+       bias_trim bench.
+   * - 10
+     - A starved ring at a fixed current slows as vdd rises, so fast
+       process at 85 C and 1.62 V is the frequency extreme, outside the
+       three CI corners.
+     - high
+     - The crossings are run once and recorded, and ``trim/codes.csv`` is
+       keyed by process, vdd, temperature and resistor corner.
+     - ``trim/sweep.toml`` (crossing corners) and ``make trim``. The
+       spread is recorded in ``runs/bias_spread.md``. Open until the
+       corners are closed (signoff/pending key crossings).
+   * - 11
+     - Codes recorded on the schematic are several steps off after
+       extraction, since one step is about 0.4 fF of a ring node.
+     - medium
+     - The sweep is recorded again on the extracted core.
+     - Open until the core is drawn (signoff/pending key layout).
