@@ -13,7 +13,8 @@ from kalo import codes, measure, pins, rawfile, spice  # noqa: E402
 REF_HZ = 45e6
 RAMP = 100e-9
 REF_START = 200e-9
-FIRST_LOCK = 1.5e-6
+# kalo_bias needs up to 6 us from the supply ramp until vbn and vbp hold
+FIRST_LOCK = 7.5e-6
 SETTLE = 0.5e-6
 PROBE = 0.5e-6
 MEASURE = 1.0e-6

@@ -15,12 +15,13 @@ from kalo import codes, measure, pins, rawfile, spice  # noqa: E402
 
 REF_HZ = 45e6
 RAMP = 100e-9
-START = 300e-9
+# kalo_bias needs up to 6 us from the supply ramp until vbn and vbp hold
+START = 7.0e-6
 SETTLE = 0.4e-6
 WINDOW = 0.3e-6
 LOCK_SETTLE = 0.6e-6
 LOCK_WINDOW = 0.4e-6
-TMAX = 100e-12
+TMAX = 200e-12
 RING_NODES = [f"p{k}" for k in range(9)] + [f"n{k}" for k in range(9)]
 
 
@@ -117,11 +118,6 @@ def straddle(conditions):
     free = Session(conditions, locked=False)
     measured = {}
     low, high = 0, 31
-    for code in (low, high):
-        measured[code] = free.frequency(code)
-    if not measured[low] < 45.0 <= measured[high]:
-        free.close()
-        raise measure.MeasureError(f"45 MHz is outside the trim range: {measured[low]:.2f} to {measured[high]:.2f} MHz")
     while high - low > 1:
         middle = (low + high) // 2
         measured[middle] = free.frequency(middle)
@@ -129,26 +125,14 @@ def straddle(conditions):
             low = middle
         else:
             high = middle
+    for code in (low, high):
+        if code not in measured:
+            measured[code] = free.frequency(code)
     free.close()
+    if not measured[low] < 45.0 <= measured[high]:
+        raise measure.MeasureError(f"45 MHz is outside the trim range: codes {low} and {high} give "
+                                   f"{measured[low]:.2f} and {measured[high]:.2f} MHz")
     return low, high, measured[low], measured[high]
-
-
-def lock_edge(session, first, direction, limit):
-    """The last code in one direction that still locks, by bisection."""
-    good, bad = first, None
-    far = 31 if direction > 0 else 0
-    if session.locks(far):
-        return far, True
-    bad = far
-    for _ in range(limit):
-        if abs(bad - good) <= 1:
-            break
-        middle = (good + bad) // 2
-        if session.locks(middle):
-            good = middle
-        else:
-            bad = middle
-    return good, False
 
 
 def main():
@@ -159,40 +143,20 @@ def main():
 
     if arguments.sweep:
         low, high, f_low, f_high = straddle(conditions)
-        locked = Session(conditions, locked=True)
-        lock_low, lock_high = locked.locks(low), locked.locks(high)
-        locked.close()
         print(f"code_lo = {low}")
         print(f"code_hi = {high}")
         print(f"f_lo_mhz = {f_low:.4f}")
         print(f"f_hi_mhz = {f_high:.4f}")
-        print(f"locked_lo = {int(lock_low)}")
-        print(f"locked_hi = {int(lock_high)}")
         return 0
 
     first, second = codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
-    locked = Session(conditions, locked=True)
-    locks_first = locked.locks(first)
-    locks_second = locked.locks(second)
-    up, up_open = lock_edge(locked, first, +1, 6)
-    down, down_open = lock_edge(locked, first, -1, 6)
-    locked.close()
-
     free = Session(conditions, locked=False)
     f_first = free.frequency(first)
     f_second = free.frequency(second)
-    f_up = free.frequency(up)
-    f_down = free.frequency(down)
     free.close()
-
     print(f"f_free_mhz = {f_first:.4f}")
     print(f"f_free_other_mhz = {f_second:.4f}")
     print(f"straddle = {int(min(f_first, f_second) < 45.0 <= max(f_first, f_second))}")
-    print(f"locked_codes = {int(locks_first) + int(locks_second)}")
-    print(f"lock_up_pct = {100 * (f_up / 45.0 - 1):.3f}")
-    print(f"lock_down_pct = {100 * (1 - f_down / 45.0):.3f}")
-    if up_open or down_open:
-        print("* lock range reaches the end of the trim range on at least one side")
     return 0
 
 

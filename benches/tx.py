@@ -14,10 +14,13 @@ from kalo import codes, measure, rawfile, spice, stress  # noqa: E402
 REF_HZ = 45e6
 RAMP = 100e-9
 REF_START = 200e-9
-LOCK = (1.0e-6, 3.0e-6)
-TOGGLES = (3.05e-6, 3.45e-6)
-STOP_MAIN = 3.7e-6
-STOP_SECOND = 3.0e-6
+# kalo_bias needs up to 6 us from the supply ramp until vbn and vbp hold,
+# so the lock window opens 7 us after the ramp instead of 1 us.
+START = 7.0e-6
+LOCK = (START, START + 2.0e-6)
+TOGGLES = (START + 2.05e-6, START + 2.45e-6)
+STOP_MAIN = START + 2.7e-6
+STOP_SECOND = START + 2.0e-6
 TMAX = 100e-12
 TRIM_PINS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 DUT = "xdut vdd_die vss_die ref data high_range " + " ".join(TRIM_PINS) + " rf_die kalo_tx"

@@ -116,3 +116,55 @@ than of the locked limits.
      - medium
      - The sweep is recorded again on the extracted core.
      - Open until the core is drawn (signoff/pending key layout).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised four cases.
+Each is kept below with what the design does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Case
+     - Status
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Outer trim steps of up to 3.6 % can leave a detuning of 1.8 % at
+       ss_cold or ff_hot, which by the 90 d rule is 1.62 degrees of edge
+       error before any mismatch.
+     - open
+     - The rule holds for a chip at those corners even though signoff
+       runs the mismatch samples at tt only. The bias keeps the plan's
+       segmented law (0.8 % middle steps, 3.6 % outer steps). The stricter
+       rule, a needed range of at most 1.28:1 with steps of at most 0.8 %
+       for all 32 codes, needs a bias whose spread is narrowed to fit.
+     - signoff/pending key edge_spacing_corners.
+   * - 2
+     - A mismatch sample trimmed from internal stage delays gets a code
+       that no user could find from the pins.
+     - fixed
+     - The mismatch bench chooses each sample's code from the pins only:
+       it walks from the recorded code to the code with the smallest
+       sideband 90 MHz from the carrier at the load. The detuning from
+       the internal nodes is printed for information and chooses nothing.
+     - ``benches/mismatch.py`` (figures code, code_steps, sideband90_dbc).
+   * - 3
+     - Each data value uses its own leg of nine stacks, so a spur measured
+       with data static on one leg says nothing of the other.
+     - fixed
+     - Each sample is measured with data at 0, then data is toggled, the
+       output settles for 0.2 us, and it is measured again. The worse
+       spur and edge error are reported.
+     - ``benches/mismatch.py`` (figures spur_data0_dbc, spur_data1_dbc).
+   * - 4
+     - The reference duty cycle has no tolerance, yet a 52 % clock shifts
+       alternate injection edges by 222 ps.
+     - open
+     - The injection drivers' own skew is held by an own row (inject_skew,
+       at most 12 ps at each corner). No duty-cycle range for ref has been
+       set or simulated yet.
+     - signoff/pending key ref_duty_cycle.
