@@ -13,17 +13,13 @@ all: build
 
 # ---------------------------------------------------------------- build
 # The circuits are hand-written SPICE and need no compiling. This step
-# reads every netlist once in ngspice so that a syntax error stops here.
+# flattens kalo_tx from every netlist, so that a missing subcircuit or a
+# wrong port count stops here.
 build:
-	@mkdir -p build/parse
-	@for cell in circuits/*.spice; do \
-	  printf '* parse %s\n.include %s\n.end\n' $$cell $(CURDIR)/$$cell > build/parse/deck.sp; \
-	  ngspice -b build/parse/deck.sp > build/parse/$$(basename $$cell).log 2>&1 \
-	    || { echo "ngspice cannot read $$cell"; cat build/parse/$$(basename $$cell).log; exit 1; }; \
-	  if grep -qi '^error' build/parse/$$(basename $$cell).log; then \
-	    echo "ngspice cannot read $$cell"; cat build/parse/$$(basename $$cell).log; exit 1; fi; \
-	done
-	@echo "build: $(words $(wildcard circuits/*.spice)) netlists read"
+	@$(PYTHON) -c 'import glob, sys; from kalo import stress; \
+	  text = "".join(open(f).read() for f in sorted(glob.glob("circuits/*.spice"))); \
+	  devices = stress.flatten(text, "xdut vdd vss ref data high_range t4 t3 t2 t1 t0 rf kalo_tx"); \
+	  print(f"build: kalo_tx flattens to {len(devices)} devices")'
 
 # ---------------------------------------------------------------- tests
 tests:
