@@ -20,7 +20,7 @@ PROBE = 0.5e-6
 MEASURE = 1.0e-6
 DATA_SETTLE = 0.2e-6
 SEARCH_STEPS = 2
-TMAX = 100e-12
+TMAX = 200e-12
 RING_NODES = [f"p{k}" for k in range(9)] + [f"n{k}" for k in range(9)]
 VECTORS = ["v(ref)", "v(data)", "v(out)"] + [f"v(xdut.{node})" for node in RING_NODES]
 

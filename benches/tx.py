@@ -25,7 +25,7 @@ CODE_STEP = START + 2.0e-6
 LOCK_OTHER = (CODE_STEP + 0.5e-6, CODE_STEP + 2.5e-6)
 TOGGLES = (LOCK_OTHER[1] + 0.05e-6, LOCK_OTHER[1] + 0.45e-6)
 STOP = LOCK_OTHER[1] + 0.7e-6
-TMAX = 100e-12
+TMAX = 200e-12
 TRIM_PINS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 DUT = "xdut vdd_die vss_die ref data high_range " + " ".join(TRIM_PINS) + " rf_die kalo_tx"
 
