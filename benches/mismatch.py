@@ -16,8 +16,8 @@ REF_START = 200e-9
 # kalo_bias needs up to 6 us from the supply ramp until vbn and vbp hold
 FIRST_LOCK = 7.5e-6
 SETTLE = 0.5e-6
-PROBE = 0.5e-6
-MEASURE = 1.0e-6
+PROBE = 0.3e-6
+MEASURE = 0.5e-6
 DATA_SETTLE = 0.2e-6
 SEARCH_STEPS = 2
 TMAX = 200e-12
