@@ -29,7 +29,7 @@ tests:
 test: build tests signoff
 
 signoff:
-	@status=0; \
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
