@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER  ?= tt
 
-.PHONY: all build tests test signoff tx ring mismatch trim clean
+.PHONY: all build tests test signoff tx ring mismatch bias_start bias_trim inject trim clean
 
 all: build
 
@@ -42,8 +42,12 @@ signoff:
 
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing, for example make tx CORNER=ss_cold
-tx ring mismatch bias_start bias_trim:
+ring bias_start bias_trim inject:
 	signoff sim signoff/kalo_tx.toml $@ --corner $(CORNER) --out build/sim-$@-$(CORNER)
+
+# The whole-IP benches are too long for CI with the first-cut bias.
+tx mismatch:
+	signoff sim benches/whole_ip.toml $@ --corner $(CORNER) --at high_range=1 --out build/sim-$@-$(CORNER)
 
 # The recorded sweep: free-running codes that straddle 45 MHz at every
 # corner and crossing, written to trim/codes.csv
