@@ -12,19 +12,20 @@ segmented trim. Every figure in this document is from the schematic
 and each names the run that produced it.
 
 The core is a beta multiplier in weak inversion. xm1 and the eight units
-xm2a to xm2h (K = 8) share their gates, the 4 x 57.4 um res_high_po string
-xr1 to xr4 sits under xm2, and the pfet mirror xm3, xm4 forces equal
-branch currents. The branch current is about 1.8 uA at tt and rises with
+xm2a to xm2h (K = 8) share their gates, four res_high_po segments of 2 by
+57.4 um (xr1 to xr4, about 37 kohm) sit under xm2, and the pfet mirror
+xm3, xm4 forces equal branch currents. The branch current is about 1.8 uA at tt and rises with
 absolute temperature over the resistance.
 
 A falling share is added without a second loop. xm9 copies the core
-current into the wide diode xmd, which is shunted by the string
-xc1 to xc6 (about 390 kohm). The string takes the diode voltage over its resistance, which
-falls with temperature, and xmd takes the rest. xm10 (four thirds of xm3)
+current into the wide diode xmd, which is shunted by the string xc1 to
+xc6 (about 390 kohm). The string takes the diode voltage over its
+resistance, which falls with temperature, and xmd takes the rest. xm10 (four thirds of xm3)
 minus the copy xme leaves one third of the core current plus the string
-current in xns. This reference current changes by less than 3 % from
--20 C to 85 C, so the trimmed current is set mainly by the resistor
-corner.
+current in xns. At tt and code 16 the mean starving current is 91.6 uA at
+-20 C, 91.4 uA at 27 C and 89.8 uA at 85 C (scratch run with all 36
+starving loads, schematic), so the trimmed current follows mainly the
+resistor corner.
 
 xnc copies four times the reference current into xps, the diode of the
 DAC gate line ps. Three identical DACs hang on ps, each built from one
@@ -43,7 +44,7 @@ and while it is high xs3 pulls pg down. Once the core conducts, xs2 (a copy
 of xm1) pulls the kick node below 25 mV and xs3 is off.
 
 The trim pins are CMOS levels. Each pin drives a minimum inverter and its
-complement, and a NOR, three NAND and two inverters decode the segment.
+complement, and a NOR, four NANDs and three inverters decode the segment.
 The decoder draws no static current.
 
 2. Ports
@@ -89,13 +90,13 @@ at code 16 times vdd.
 +------------------------------+--------+---------+--------+
 | tail unit current (uA)       | 10.7   | 10.5    | 10.7   |
 +------------------------------+--------+---------+--------+
-| core current, iref_ua (uA)   | 1.82   | 1.35    | 2.50   |
+| core current, iref_ua (uA)   | 1.84   | 1.36    | 2.54   |
 +------------------------------+--------+---------+--------+
 | power (uW)                   | 93     | 72      | 123    |
 +------------------------------+--------+---------+--------+
 
 The pfet and nfet replicas agree within 2.6 % over all 32 codes at tt,
-within 5.6 % at the worst crossing (ff_hot with res and cap high), as
+within 5.5 % at the worst crossing (ff_hot with res and cap high), as
 bias_trim's trim_np_worst_pct reports.
 
 4. Trim law
@@ -108,13 +109,13 @@ step is four fingers in series.
 +---------+-------+-------------------------+------------------------+
 | Segment | Codes | DAC fingers             | Step weights of f      |
 +=========+=======+=========================+========================+
-| 0       | 0-7   | 30 + f                  | 1, 2, 4                |
+| 0       | 0-7   | 30 + weights of f       | 1, 2, 4                |
 +---------+-------+-------------------------+------------------------+
-| 1       | 8-15  | 38 + f/4                | 1/4, 1/2, 1            |
+| 1       | 8-15  | 38 + weights of f       | 1/4, 1/2, 1            |
 +---------+-------+-------------------------+------------------------+
-| 2       | 16-23 | 40 + f/4                | 1/4, 1/2, 1            |
+| 2       | 16-23 | 40 + weights of f       | 1/4, 1/2, 1            |
 +---------+-------+-------------------------+------------------------+
-| 3       | 24-31 | 43 + 1.25, 2.5, 5.25    | 1.25, 2.5, 5.25        |
+| 3       | 24-31 | 43 + weights of f       | 1.25, 2.5, 5.25        |
 +---------+-------+-------------------------+------------------------+
 
 The 30 base fingers are on in every code. Segments 1 to 3 add 8 fingers,
@@ -123,11 +124,11 @@ share one set of quarter steps, so the step from code 15 to code 16 is
 2 fingers less 7 quarter steps. Segment 3 uses unequal weights so that its
 steps stay near 3 % while its reach grows.
 
-The measured law is below (bias_trim at each corner, schematic). Step
-sizes are the largest rise of I_unit between adjacent codes, the middle
-steps being those into codes 9 to 23 and the outer steps all others,
-including the three segment boundaries 7-8, 15-16 and 23-24 (15-16 is a
-middle step).
+The measured law is below (bias_trim at each corner, schematic). A step
+is the rise of the nfet replica current from one code to the next. The
+middle steps are those into codes 9 to 23, which include the boundary
+from code 15 to 16, and the outer steps are the rest, which include the
+boundaries 7-8 and 23-24.
 
 +----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
 | Figure               | tt     | ss_cold | ff_hot | ff_hot,     | ss_cold,| ss_cold,    | ff_hot,     |
@@ -155,7 +156,7 @@ resolution costs the rest. The stricter goal of 0.8 % steps over all 32
 codes (1.28 : 1) is not reachable either, because the res_high_po sheet
 corner alone moves the current by 1.32 : 1 (280 to 370 ohm per square),
 and a constant-gm current cannot fall slower than 1/R. The measured need
-is SPREAD_NEED : 1 (section 5), which the segmented law covers.
+(section 5) is covered by the segmented law.
 
 5. Spread and trim codes
 ========================
@@ -165,7 +166,44 @@ every node) was run on kalo_bias at code 16 at the three corners and the
 four crossings. runs/bias_spread.md holds every frequency with its run,
 both for the core alone and for the design with the falling share.
 
-SPREAD_TABLE
+The frequencies at code 16 are listed below (runs/bias_spread.md,
+schematic). Without the falling share the spread is 1.85 : 1, and with it
+1.36 : 1. The rest follows the resistor corner, with both slow cases at
+res high and both fast ones at res low.
+
++------------------------------+-------------+-------------------+
+| Corner                       | core alone  | with the falling  |
+|                              | (MHz)       | share (MHz)       |
++==============================+=============+===================+
+| tt                           | 46.49       | 46.50             |
++------------------------------+-------------+-------------------+
+| ss_cold                      | 33.30       | 38.47             |
++------------------------------+-------------+-------------------+
+| ff_hot                       | 61.53       | 52.19             |
++------------------------------+-------------+-------------------+
+| ff, 1.62 V, 85 C, res low    | 56.89       | 51.13             |
++------------------------------+-------------+-------------------+
+| ss, 1.98 V, -20 C, res high  | 35.36       | 41.48             |
++------------------------------+-------------+-------------------+
+| ss, 1.62 V, -20 C, res low   | 41.49       | 47.23             |
++------------------------------+-------------+-------------------+
+| ff, 1.98 V, 85 C, res high   | 47.73       | 38.53             |
++------------------------------+-------------+-------------------+
+
+At the end codes the slowest case (ss_cold, code 31) runs at 45.92 MHz
+and the fastest (ff_hot, code 0) at 39.41 MHz, so every case reaches
+45 MHz. The margin is 2.0 % of frequency at the top and 12.4 % at the
+bottom. The estimated codes for 45 MHz are near 10 at tt, 29 to 30 at
+ss_cold, 27 to 28 at ff with res high, and 4 to 5 at ff_hot. The ring
+frequency rises only as the 0.65 power of I_unit at ss_cold, so the
+1.36 : 1 frequency spread asks for about 1.5 : 1 of current.
+
+The law is placed low on purpose. The typical corner lands near code 10,
+inside the middle segments, and the top end keeps a small margin for the
+slowest case. A mismatch sample more than 2 sigma slow at tt needs a code
+below 8 and gets the 3 % steps of segment 0. If the final loads move the
+ring, the whole law can be shifted by the finger count of xps (one finger
+moves every code by about 2 %).
 
 6. Start-up
 ===========
@@ -177,7 +215,30 @@ device's own id (``@m.xb.xm1.msky130_fd_pr__nfet_01v8[id]``). The bench
 also prints iref_start_ua, the same current at t = 0, which is 0 in every
 run because the deck starts from vdd = 0.
 
-START_TABLE
+The core current 20 us after the ramp is listed below (bias_start, schematic).
+
++-----------------+-----------------+-----------------+
+| Corner          | 100 ns ramp     | 1 ms ramp       |
++=================+=================+=================+
+| tt              | 1.84 uA         | 1.84 uA         |
++-----------------+-----------------+-----------------+
+| ss_cold         | 1.36 uA         | 1.36 uA         |
++-----------------+-----------------+-----------------+
+| ff_hot          | 2.54 uA         | 2.54 uA         |
++-----------------+-----------------+-----------------+
+| ff, 1.62 V, 85 C| 2.45 uA         | 2.45 uA         |
++-----------------+-----------------+-----------------+
+| ss, 1.98 V,     | 1.44 uA         | 1.44 uA         |
+| -20 C           |                 |                 |
++-----------------+-----------------+-----------------+
+| ss, res low     | 1.84 uA         | 1.84 uA         |
++-----------------+-----------------+-----------------+
+| ff, res high    | 1.90 uA         | 1.90 uA         |
++-----------------+-----------------+-----------------+
+
+With the start-up leg disconnected (tests/faults/bias_startup_open.patch)
+the same runs read between 0.36 pA and 0.71 nA, so the core has no other
+way out of its zero state.
 
 The outputs take longer than the core. After a 100 ns ramp at tt the
 average of the two replicas is within 1 % of its final value after 6.8 us
@@ -197,7 +258,30 @@ of frequency (1 sigma), inside the 1 % budget. The largest shares, from
 single-device threshold offsets of 1 mV in a scratch copy, are listed
 below in percent of I_unit (1 sigma, mean of both replicas).
 
-MATCH_TABLE
++--------+----------------------------------+------------+
+| Device | Role                             | Share (%)  |
++========+==================================+============+
+| xnd    | starving-nfet diode (3.1/5 um)   | 0.32       |
++--------+----------------------------------+------------+
+| xm10   | sum, four thirds of the core     | 0.29       |
++--------+----------------------------------+------------+
+| xps    | DAC reference diode              | 0.26       |
++--------+----------------------------------+------------+
+| xpd    | starving-pfet diode (15.1/4 um)  | 0.24       |
++--------+----------------------------------+------------+
+| xns    | reference diode of the sum       | 0.23       |
++--------+----------------------------------+------------+
+| xm9    | copy into the falling share      | 0.22       |
++--------+----------------------------------+------------+
+| xm1    | core diode                       | 0.18       |
++--------+----------------------------------+------------+
+| xm3    | core pfet diode                  | 0.16       |
++--------+----------------------------------+------------+
+
+These 21 devices add up (root sum of squares) to 0.77 %. The rest of the
+0.97 % comes from the other DAC branches, the resistors and the kit's
+width and length terms on the threshold offset, which the single-device
+estimate leaves out.
 
 8. Limits
 =========

@@ -6,10 +6,12 @@ Temperature compensation that failed at low supply
 ==========
 
 The beta-multiplier core alone gives a current that rises with absolute
-temperature (67 to 90 uA of starving current from -20 C to 85 C at tt),
-and together with the ring this made the free-running spread about
-2.3 : 1, more than a segmented 5-bit law can cover. Two ways of adding a
-falling share failed.
+temperature (67 to 90 uA of starving current from -20 C to 85 C at tt in
+an early version). With the ring running free at a fixed code, the
+frequency then spread 1.85 : 1 over the corners and crossings
+(runs/bias_spread.md), which is more than a segmented 5-bit law with
+0.8 % and 3.6 % steps can cover. Two ways of adding a falling share
+failed.
 
 A resistor across the core diode (xm1) made the current rise faster with
 temperature (1.76 : 1 instead of 1.34 : 1 over the range), and below about
@@ -38,5 +40,6 @@ resistor takes the diode voltage over its resistance, and the diode takes
 the rest. A copy of the diode current (xme) is subtracted from 4/3 of the
 core current (xm10), so the sum is one third of the core current plus the
 resistor current. This needs only one pfet and one nfet gate-source
-voltage, has no loop and no extra start-up, and at code 16 it holds the
-starving current within 3 % from -20 C to 85 C at tt.
+voltage and has no loop and no extra start-up. At code 16 the starving
+current at tt moves by 2 % from -20 C to 85 C, and the free-running
+spread fell to 1.36 : 1 (runs/bias_spread.md).

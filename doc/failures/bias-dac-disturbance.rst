@@ -28,7 +28,8 @@ microseconds.
 
 Every DAC branch now conducts all the time and a pair of pfet switches
 steers it either to the output or to vss. No DAC device changes state, so
-the gate line stays still, and bias_trim at tt settles within 0.28 us with
-no reversal. The cost is the current of the unused branches, about 50 %
-more DAC current, which is the main reason the block draws about 80 uW
-instead of 60 uW.
+the gate line stays still. In the first version with steering, bias_trim
+at tt settled within 0.28 us with no reversal, and the final block
+settles within 0.34 us at tt and 0.42 us at the slowest crossing. The cost
+is the current of the unused branches, about 50 % more DAC current, which
+is the main reason the block draws 93 uW at tt instead of 60 uW.

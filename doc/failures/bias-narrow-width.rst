@@ -24,7 +24,7 @@ from mixed widths cannot hold over corners.
 ======
 
 Every DAC device and the DAC reference diode (xps) are built from one
-finger shape, 2 um by 4 um, as multi-finger devices (nf), so that ratios
-are set by finger count. Quarter steps use four fingers in series. A
-check of 20 fingers against one finger gave the same current per finger
-within 0.1 % at tt and 1.5 % at ss_cold.
+finger shape, 2 um wide and 8 um long, as multi-finger devices (nf), so
+that ratios are set by finger count. Quarter steps use four fingers in
+series. A check of 10 and 26 fingers against one finger gave the same
+current per finger within 0.1 % at tt and 1.6 % at ss_cold.

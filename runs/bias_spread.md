@@ -101,10 +101,10 @@ Beta-multiplier core only, code 16 (first netlist above).
 | ff_hot          | 61.53   |
 | ff_hot_lowv     | 56.89   |
 | ss_cold_highv   | 35.36   |
-| ss_cold_res_low | B2_SSRL |
-| ff_hot_res_high | B2_FFRH |
+| ss_cold_res_low | 41.49   |
+| ff_hot_res_high | 47.73   |
 
-The spread is B2_SPREAD : 1 (B2_MAX over B2_MIN MHz). The core current
+The spread is 1.848 : 1 (61.53 over 33.30 MHz). The core current
 rises with absolute temperature over the resistance, so the cold corners
 run slow and the hot ones fast, and the resistor corner adds on top.
 
@@ -129,6 +129,22 @@ and the res_high_po sheet corner alone moves the current by 1.32 : 1.
 
 ## Codes at the extremes
 
+The slowest and fastest cases were run again at the end code of the law
+(same bench and netlist, `--at code=N`).
+
 | Corner          | Code | f (MHz) |
 |-----------------|------|---------|
-COVER_TABLE
+| ss_cold         | 31   | 45.92   |
+| ff_hot_res_high | 31   | 50.12   |
+| ff_hot          | 0    | 39.41   |
+
+Every case therefore reaches 45 MHz inside the 32 codes. The margin is
+2.0 % of frequency at ss_cold, the slowest case, and 12.4 % at ff_hot, the
+fastest. From the two codes of each pair the ring frequency goes as the
+0.65 power of I_unit at ss_cold, the 0.94 power at ff_hot and the 0.96
+power at ff_hot_res_high. Interpolating along the law measured by
+bias_trim at the same corner, 45 MHz falls between codes 29 and 30 at
+ss_cold, 27 and 28 at ff_hot_res_high, and 4 and 5 at ff_hot. At tt, with
+the 0.83 power that the ring shows on ideal starving currents (scratch
+runs at 70, 85 and 100 uA), it falls near code 10. These codes are
+estimates. The recorded sweep must find them on the ring bench.
