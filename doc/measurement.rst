@@ -19,13 +19,21 @@ The modules and their public functions are listed below.
 +===================+============================================================+
 | ``kalo.rawfile``  | ``read(path, names=None)``, ``lookup(vectors, name)``      |
 +-------------------+------------------------------------------------------------+
-| ``kalo.measure``  | ``reference_edges``, ``pout_dbm``, ``sideband_dbc``,       |
-|                   | ``spur_dbc``, ``cycle_phase``, ``slips``,                  |
-|                   | ``flips_and_settle``, ``pdd_mw``, ``edge_error_deg``,      |
-|                   | ``detuning``, ``transition_phases``                        |
+| ``kalo.measure``  | ``reference_edges``, ``harmonic_amplitudes``,              |
+|                   | ``pout_dbm``, ``sideband_dbc``, ``spur_dbc``,              |
+|                   | ``cycle_phase``, ``slips``, ``flips_and_settle``,          |
+|                   | ``pdd_mw``, ``edge_error_deg``,                            |
+|                   | ``single_ended_error_deg``, ``detuning``,                  |
+|                   | ``differential_phases``, ``transition_phases``, ``worse``  |
 +-------------------+------------------------------------------------------------+
 | ``kalo.stress``   | ``flatten(text, top)``, ``vstress_max(vectors, devices)``  |
 +-------------------+------------------------------------------------------------+
+
+A bench that reads one figure in several runs (data 0 and data 1, or both
+codes of a pair) reports the worst with ``worse(values, larger_is_worse=True)``.
+It returns the largest reading, or the smallest with ``larger_is_worse=False``
+as for output power, and keeps the type of the reading. An empty list or a
+NaN reading is an error.
 
 2. Waveform input
 =================
@@ -67,7 +75,20 @@ The reference edges are the rising crossings of ``ref`` at vdd/2, found by
 linear interpolation between samples. Every cycle-based figure uses these
 edges and never an assumed period. A figure over a window [t0, t1] uses the
 whole reference cycles from the first edge at or after t0 to the last edge at
-or before t1. A window without one whole cycle is an error.
+or before t1. A window without one whole cycle is an error, and so are
+reference edges that are not finite and strictly increasing.
+
+Every function that takes a window raises ``MeasureError`` when the window
+is not wholly inside the record, that is when t0 lies before the first time
+point or t1 after the last. Without this rule a window that runs past the end
+of a short run would give a figure from the cycles that happen to be there.
+Only 1 ps of excess is accepted (``RECORD_SLACK``), because ngspice rounds
+the time at which a run stops. For ``flips_and_settle`` the window runs from
+150 ns before the first toggle to t_end.
+
+The time vector and every waveform are checked before use. A missing
+waveform (``None``), NaN or inf, a length that differs from the time vector,
+and a time vector that is not strictly increasing are errors.
 
 4. Output power and sidebands
 =============================
@@ -85,8 +106,9 @@ offset 1, the 45 MHz spur. Offset 2 gives the 90 MHz sideband that the
 ring's detuning produces.
 
 Note that linear interpolation between simulator points lowers the carrier
-amplitude by about (pi f h)^2 / 3 for a step h. A maximum step of 50 ps keeps
-this below 0.02 dB at 405 MHz.
+amplitude by about (pi f h)^2 / 3 for a step h. That is 0.012 dB for 50 ps
+and 0.19 dB for 200 ps at 405 MHz, so measured windows must be simulated with
+a maximum step of 50 ps.
 
 5. Carrier phase and slips
 ==========================
@@ -103,10 +125,17 @@ late gives a larger phase.
 
 ``slips`` counts the reference cycles of the window that do not hold exactly
 nine rising zero crossings, and adds the number of full turns of the phase,
-floor((max - min) / 360). The tx testbench reports the worse of its two runs.
-A carrier whose rising zero crossing sits within a few picoseconds of a
-reference edge can count false slips, because the crossing may then fall on
-either side of the edge from cycle to cycle.
+floor((max - min) / 360). The cycles are counted between bounds shifted half
+a carrier period away from the mean crossing, so a carrier whose crossing
+sits on a reference edge does not count false slips.
+
+A ring that is slightly detuned and not locked drifts slowly and can hold
+nine carrier cycles in every reference cycle for microseconds without a
+full turn (0.1 % of detuning drifts 292 degrees in 2 us). ``slips`` therefore
+returns at least 1 when any phase in the window lies more than 90 degrees
+(``WANDER_LIMIT``) from the circular mean of the window. A locked carrier
+whose phase swings inside every reference cycle reads 0 as long as the swing
+stays within 90 degrees.
 
 6. Phase flips and settling
 ===========================
@@ -121,20 +150,30 @@ listed below, all as circular means and circular differences.
 +=================+=======================================================+
 | phase before    | mean phase over [t_d - 150 ns, t_d - 5 ns]            |
 +-----------------+-------------------------------------------------------+
-| phase after     | mean phase over the last 100 ns before the next       |
-|                 | toggle, or before the end of the run                  |
+| settle window   | from t_d to 10 ns before the window end, which is     |
+|                 | the next toggle, or t_end for the last toggle         |
++-----------------+-------------------------------------------------------+
+| phase after     | mean phase over the last 100 ns of the settle window  |
 +-----------------+-------------------------------------------------------+
 | flip            | after - before is within 10 degrees of 180 degrees    |
 +-----------------+-------------------------------------------------------+
-| settle_ns       | last crossing whose phase is more than 10 degrees     |
-|                 | from the phase after, minus t_d (0 if none)           |
+| settle_ns       | last crossing in the settle window whose phase is     |
+|                 | more than 10 degrees from the phase after, minus t_d  |
+|                 | (0 if none)                                           |
 +-----------------+-------------------------------------------------------+
 
 The function returns the number of flips and the worst settle_ns over the
 toggles. Because settle_ns is read at the crossings, it can be up to one
 carrier period (2.5 ns) earlier than the moment the phase enters the band.
-Fewer than 20 carrier cycles between a toggle and the next one, or the end
-of the run, is an error.
+
+The settle window stops 10 ns (``SETTLE_MARGIN``) before its end, because the
+carrier can respond to the next data edge before the data pin crosses vdd/2.
+That disturbance would otherwise be charged to the previous toggle. A bench
+that changes anything else between toggles, such as a trim code step, passes
+the time of that change as the toggle's window end with the keyword
+argument ``ends`` (one time per toggle). Each end must lie after its toggle
+and no later than the next toggle, or t_end for the last. Fewer than 20
+carrier cycles in a settle window is an error.
 
 7. Supply power
 ===============
@@ -164,20 +203,32 @@ The slots are given in the table below for stage k.
 | n_k, k odd        | k            | k + 9        |
 +-------------------+--------------+--------------+
 
-For each transition, every crossing of vdd/2 in the window gives the phase
+The ring edges are the 18 zero crossings of the differential outputs
+d_k = p_k - n_k, found by ``differential_phases``. d_k takes the slots of
+p_k, so it crosses upward at slot k for an even stage and at k + 9 for an odd
+one. Injection or loading that pulls one rail moves the single-ended
+transitions of a stage apart while its differential crossing stays. The 36
+single-ended transitions at vdd/2 are found by ``transition_phases``, and
+their figure is printed beside the differential one for information.
+
+For each crossing, every occurrence in the window gives the phase
 360 (tc - e_k) / (e_k+1 - e_k) against its preceding reference edge, and the
-transition's phase phi_i is the circular mean over the cycles. A transition
-that never occurs, or is missing from or repeated in any cycle, is an error.
-The crossing detector tracks the state of each node, so the crossings of a
-node always alternate in direction, and a glitch shows as a repeated
-transition. A node missing from the input is an error.
+crossing's phase phi_i is the circular mean over the cycles. A crossing that
+never occurs, or is missing from or repeated in any cycle, is an error. The
+crossing detector tracks the state of each waveform, so its crossings always
+alternate in direction, and a glitch shows as a repeated crossing. Every one
+of the 18 nodes p0 to p8 and n0 to n8 must be in the input, even for the
+differential figures.
 
-``edge_error_deg`` fits one offset theta to phi_i - 20 s_i by least squares
-on wrapped residuals and returns the largest \|wrap180(phi_i - theta - 20 s_i)\|
-in degrees of the reference cycle. A single transition moved by x degrees
-reads x * 35/36, since the fitted offset takes x/36.
+``edge_error_deg`` fits one offset theta to phi_i - 20 s_i of the 18
+differential crossings by least squares on wrapped residuals and returns the
+largest \|wrap180(phi_i - theta - 20 s_i)\| in degrees of the reference
+cycle. A single crossing moved by x degrees reads x * 17/18, since the fitted
+offset takes x/18. ``single_ended_error_deg`` takes the same arguments and
+does the same for the 36 single-ended transitions, where a single transition
+moved by x degrees reads x * 35/36.
 
-``detuning`` averages the p and n transitions of each slot and returns::
+``detuning`` takes the differential crossings and returns::
 
     t_s / T = ((phi(8) - phi(0)) + (phi(17) - phi(9))) / (2 * 8 * 360)
     d       = 18 * t_s / T - 1
@@ -212,39 +263,71 @@ node without a saved vector is an error, and ground is 0 V.
 
 The measurement is verified with ``python3 -m pytest -q tests``. The tests
 use synthetic waveforms with known answers and one small ngspice run, which
-fails when ngspice is not installed. The main cases are listed below.
+fails when ngspice is not installed. The cases and the tests of
+``tests/test_measure.py`` that hold them are listed below.
 
-+-----------------------+---------------------------------------------------+
-| Figure                | Known answer                                      |
-+=======================+===================================================+
-| raw files             | ngspice binary and ascii agree, a hand-written    |
-|                       | ascii file, missing, empty, truncated, garbled,   |
-|                       | NaN, time going back and absent vector all fail   |
-+-----------------------+---------------------------------------------------+
-| pout_dbm              | -3.98 dBm within 0.05 dB, with twice the          |
-|                       | amplitude outside the whole cycles of the window  |
-+-----------------------+---------------------------------------------------+
-| spur_dbc              | -33 and -20 dBc planted on either side within     |
-|                       | 0.2 dB, the larger side taken in both orders      |
-+-----------------------+---------------------------------------------------+
-| flips                 | 171 and 180 degrees counted, 150 and 169 not      |
-+-----------------------+---------------------------------------------------+
-| settle_ns             | tau ln 18 with tau 5 and 8 ns, within one carrier |
-|                       | period, worst toggle taken in both orders         |
-+-----------------------+---------------------------------------------------+
-| slips                 | 0 when clean, 2 for one extra carrier cycle with  |
-|                       | a 375 degree excursion                            |
-+-----------------------+---------------------------------------------------+
-| pdd_mw                | 1.8 mW from an ngspice run, 0.9 mW on an uneven   |
-|                       | grid, a wrong current sign fails                  |
-+-----------------------+---------------------------------------------------+
-| edge_error_deg        | below 0.01 degrees for an ideal ring, 2 * 35/36   |
-|                       | for one edge moved by 2 degrees, above 150        |
-|                       | degrees for swapped or inverted nodes             |
-+-----------------------+---------------------------------------------------+
-| detuning              | +0.02, -0.02 and 0 within 0.001, and the mean of  |
-|                       | unequal half cycles                               |
-+-----------------------+---------------------------------------------------+
-| vstress_max           | node names of a two-level netlist, a known worst  |
-|                       | Vgd, the worst device in both orders              |
-+-----------------------+---------------------------------------------------+
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| Figure                   | Known answer                                      | Tests                                     |
++==========================+===================================================+===========================================+
+| raw files                | ngspice binary and ascii agree, a hand-written    | ``test_ngspice_*``, ``test_hand_*``,      |
+|                          | ascii file, missing, empty, truncated, garbled,   | ``test_missing_*``, ``test_empty_*``,     |
+|                          | NaN, time going back and absent vector all fail   | ``test_truncated_*``, ``test_garbled_*``, |
+|                          |                                                   | ``test_nan_*``, ``test_time_*``           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| pout_dbm                 | -3.98 dBm within 0.05 dB, with twice the          | ``test_pout_known_amplitude_*``           |
+|                          | amplitude outside the whole cycles of the window  |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| pout_dbm, coarse         | within 0.02 dB on 50 ps steps, even and uneven,   | ``test_pout_on_50ps_grid``,               |
+| steps                    | and (pi f h)^2 / 3 low on 200 ps steps            | ``test_pout_on_uneven_grid_below_50ps``,  |
+|                          |                                                   | ``test_pout_on_200ps_grid_reads_low``     |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| spur_dbc                 | -33 and -20 dBc planted on either side within     | ``test_spur_*``,                          |
+|                          | 0.2 dB, the larger side taken in both orders      | ``test_second_sideband_*``                |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| flips                    | 171 and 180 degrees counted, 150 and 169 not      | ``test_flips_counted_only_near_180``      |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| settle_ns                | tau ln 18 with tau 5 and 8 ns, within one carrier | ``test_settle_is_worst_toggle``           |
+|                          | period, worst toggle taken in both orders         |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| settle window            | a second toggle whose phase moves 4 ns before its | ``test_settle_window_*``                  |
+|                          | data crossing, and a code step between toggles,   |                                           |
+|                          | are not charged to the first toggle, and bad      |                                           |
+|                          | ends fail                                         |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| slips                    | 0 when clean, with a 20 degree swing at 45 MHz    | ``test_slips_*``                          |
+|                          | and with crossings on the reference edges, 2 for  |                                           |
+|                          | one extra carrier cycle, at least 1 for a drift   |                                           |
+|                          | of 0.1 % either way over 2 us without a turn      |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| pdd_mw                   | 1.8 mW from an ngspice run, 0.9 mW on an uneven   | ``test_ngspice_supply_*``, ``test_pdd_*`` |
+|                          | grid, a wrong current sign fails                  |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| edge_error_deg           | below 0.01 degrees for an ideal ring, 1.5 * 17/18 | ``test_edge_error_*``                     |
+|                          | within 0.005 for one differential crossing moved  |                                           |
+|                          | by +1.5 or -1.5 degrees, below 0.01 for stage 0's |                                           |
+|                          | rails 5 degrees apart, large for swapped nodes or |                                           |
+|                          | rails, and a stopped, glitching or missing node   |                                           |
+|                          | fails                                             |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| single_ended_error_deg   | 5 degrees for stage 0's rails 5 degrees apart,    | ``test_single_ended_*``,                  |
+|                          | 2 * 35/36 for one transition moved by 2 degrees,  | ``test_edge_error_*``                     |
+|                          | large for swapped or inverted nodes               |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| detuning                 | +0.02, -0.02 and 0 within 0.001, the mean of      | ``test_detuning_*``                       |
+|                          | unequal half cycles, and the differential         |                                           |
+|                          | crossings of stage 8 moved by 2 degrees           |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| windows                  | a window past the end or before the start of the  | ``test_*_window_past_record_fails``,      |
+|                          | record fails for every figure, 0.5 ps of excess   | ``test_carrier_window_inside_record``,    |
+|                          | is accepted and 5 ps is not                       | ``test_window_within_rounding_*``         |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| garbled input            | a missing waveform, NaN in a waveform or in time, | ``test_garbled_*``                        |
+|                          | time going back or repeated, a short waveform,    |                                           |
+|                          | and bad reference edges fail                      |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| worse                    | the larger or the smaller of unequal readings in  | ``test_worse_*``                          |
+|                          | both orders, counts stay whole                    |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| vstress_max              | node names of a two-level netlist, a known worst  | ``tests/test_stress.py``                  |
+|                          | Vgd, the worst device in both orders              |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+

@@ -10,8 +10,11 @@ RING_STAGES       = 9
 SLOTS             = 18       # ring transitions per reference cycle on one rail
 SLOT_DEGREES      = 360.0 / SLOTS
 POINTS_PER_PERIOD = 128      # resampling density per carrier period
+RECORD_SLACK      = 1e-12    # window ends past the record, from rounded stop times
+WANDER_LIMIT      = 90.0     # degrees from the mean phase of a lock window
 FLIP_TOLERANCE    = 10.0     # degrees
 SETTLE_BAND       = 10.0     # degrees
+SETTLE_MARGIN     = 10e-9    # settle window stops short of the next disturbance
 BEFORE_START      = 150e-9
 BEFORE_STOP       = 5e-9
 AFTER_SPAN        = 100e-9
@@ -26,6 +29,8 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------- helpers
 
 def _check_wave(t, *waves):
+    if t is None:
+        raise MeasureError("time vector is missing")
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2:
         raise MeasureError("time vector holds fewer than two points")
@@ -33,6 +38,8 @@ def _check_wave(t, *waves):
         raise MeasureError("time vector is not finite and strictly increasing")
     checked = [t]
     for wave in waves:
+        if wave is None:
+            raise MeasureError("waveform is missing")
         wave = np.asarray(wave, dtype=float)
         if wave.shape != t.shape:
             raise MeasureError(f"waveform has {wave.size} points against {t.size} time points")
@@ -40,6 +47,17 @@ def _check_wave(t, *waves):
             raise MeasureError("waveform holds NaN or inf")
         checked.append(wave)
     return checked
+
+
+def _check_window(t, t0, t1):
+    """Window clipped to the record, which must hold it wholly."""
+    t0, t1 = float(t0), float(t1)
+    if not (np.isfinite(t0) and np.isfinite(t1)) or t1 <= t0:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s is empty")
+    if t0 < t[0] - RECORD_SLACK or t1 > t[-1] + RECORD_SLACK:
+        raise MeasureError(f"window {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns runs outside the record "
+                           f"{t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+    return max(t0, float(t[0])), min(t1, float(t[-1]))
 
 
 def wrap180(degrees):
@@ -54,6 +72,18 @@ def circular_mean(degrees):
         raise MeasureError("circular mean of no samples")
     vector = np.mean(np.exp(1j * np.radians(degrees)))
     return float(np.degrees(np.angle(vector)) % 360.0)
+
+
+def worse(values, larger_is_worse=True):
+    """The worst of several readings of one figure, such as data 0 and data 1."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no readings to compare")
+    if any(np.isnan(float(value)) for value in values):
+        raise MeasureError("a reading is NaN")
+    if larger_is_worse:
+        return max(values, key=float)
+    return min(values, key=float)
 
 
 def crossings(t, v, level):
@@ -72,9 +102,7 @@ def crossings(t, v, level):
 
 
 def _time_average(t, v, t0, t1):
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s lies outside the record "
-                           f"{t[0]:.4g} to {t[-1]:.4g} s")
+    t0, t1 = _check_window(t, t0, t1)
     inside = (t > t0) & (t < t1)
     grid = np.concatenate(([t0], t[inside], [t1]))
     values = np.interp(grid, t, v)
@@ -93,8 +121,17 @@ def reference_edges(t, ref, vdd):
     return edges
 
 
-def _window_edges(edges, t0, t1):
+def _check_edges(edges):
     edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("reference edges are not finite and strictly increasing")
+    return edges
+
+
+def _window_edges(edges, t0, t1):
+    edges = _check_edges(edges)
     window = edges[(edges >= t0) & (edges <= t1)]
     if window.size < 2:
         raise MeasureError(f"window {t0:.4g} to {t1:.4g} s holds no whole reference cycle")
@@ -110,11 +147,10 @@ def harmonic_amplitudes(t, vout, edges, t0, t1, orders):
     after t0 and the last edge at or before t1.
     """
     t, vout = _check_wave(t, vout)
+    t0, t1 = _check_window(t, t0, t1)
     window = _window_edges(edges, t0, t1)
     cycles = window.size - 1
     start, stop = window[0], window[-1]
-    if start < t[0] or stop > t[-1]:
-        raise MeasureError("reference edges lie outside the record")
 
     points = cycles * CARRIER_ORDER * POINTS_PER_PERIOD
     position = np.arange(points) / points
@@ -172,7 +208,9 @@ def cycle_phase(t, vout, edges, t0, t1):
     The phase is that of the crossing against nine times the reference,
     taken from the reference edges on either side of the crossing.
     """
-    edges = np.asarray(edges, dtype=float)
+    t, vout = _check_wave(t, vout)
+    t0, t1 = _check_window(t, t0, t1)
+    edges = _check_edges(edges)
     times = _rising_zero_crossings(t, vout, t0, t1)
     times = times[(times >= edges[0]) & (times < edges[-1])]
     index = np.searchsorted(edges, times, side="right") - 1
@@ -184,7 +222,13 @@ def cycle_phase(t, vout, edges, t0, t1):
 
 
 def slips(t, vout, edges, t0, t1):
-    """Reference cycles without exactly nine carrier cycles, plus full phase turns."""
+    """Reference cycles without exactly nine carrier cycles, plus full phase turns.
+
+    A phase that wanders more than 90 degrees from its mean reads at least 1,
+    so a slow drift that never completes a turn is not taken for a lock.
+    """
+    t, vout = _check_wave(t, vout)
+    t0, t1 = _check_window(t, t0, t1)
     window = _window_edges(edges, t0, t1)
     start, stop = window[0], window[-1]
     times = _rising_zero_crossings(t, vout, start, stop)
@@ -199,7 +243,7 @@ def slips(t, vout, edges, t0, t1):
     periods = np.diff(window)
     bounds = window + shift * np.concatenate((periods, periods[-1:]))
     if bounds[-1] > stop:
-        reach = min(bounds[-1], float(np.asarray(t)[-1]))
+        reach = min(bounds[-1], float(t[-1]))
         times = _rising_zero_crossings(t, vout, start, reach)
         if reach < bounds[-1]:
             bounds = bounds[:-1]
@@ -208,10 +252,15 @@ def slips(t, vout, edges, t0, t1):
     inside = times[(times >= bounds[0]) & (times < bounds[-1])]
     counts = np.bincount(np.searchsorted(bounds, inside, side="right") - 1,
                          minlength=bounds.size)[:bounds.size - 1]
-    bad_cycles = int(np.count_nonzero(counts != CARRIER_ORDER))
+    count = int(np.count_nonzero(counts != CARRIER_ORDER))
 
-    turns = int(np.floor((phases.max() - phases.min()) / 360.0)) if phases.size else 0
-    return bad_cycles + turns
+    # full turns and wander
+    if phases.size:
+        count += int(np.floor((phases.max() - phases.min()) / 360.0))
+        wander = np.max(np.abs(wrap180(phases - circular_mean(phases))))
+        if wander > WANDER_LIMIT:
+            count = max(count, 1)
+    return count
 
 
 # ---------------------------------------------------------------- phase flips
@@ -230,28 +279,43 @@ def _data_toggles(t, data, vdd, toggle_times):
     return toggles
 
 
-def flips_and_settle(t, vout, data, edges, vdd, toggle_times, t_end):
-    """Correct 180 degree flips, and the worst phase settling time in ns."""
+def flips_and_settle(t, vout, data, edges, vdd, toggle_times, t_end, ends=None):
+    """Correct 180 degree flips, and the worst phase settling time in ns.
+
+    ends gives for each toggle the time of the next disturbance, by default
+    the next toggle and t_end for the last. The settle window of a toggle
+    stops SETTLE_MARGIN before it.
+    """
     t, vout, data = _check_wave(t, vout, data)
     toggles = _data_toggles(t, data, vdd, toggle_times)
-    ends = toggles[1:] + [float(t_end)]
-    if any(end <= toggle for toggle, end in zip(toggles, ends)):
+    limits = toggles[1:] + [float(t_end)]
+    if any(limit <= toggle for toggle, limit in zip(toggles, limits)):
         raise MeasureError("toggles are not in increasing order before the end of the run")
+    if ends is None:
+        ends = limits
+    ends = [float(end) for end in ends]
+    if len(ends) != len(toggles):
+        raise MeasureError(f"{len(ends)} settle window ends for {len(toggles)} toggles")
+    for toggle, end, limit in zip(toggles, ends, limits):
+        if not toggle < end <= limit:
+            raise MeasureError(f"settle window of the toggle at {toggle * 1e9:.2f} ns ends at "
+                               f"{end * 1e9:.2f} ns, not after it and by {limit * 1e9:.2f} ns")
     times, phases = cycle_phase(t, vout, edges, toggles[0] - BEFORE_START, t_end)
     phases = np.mod(phases, 360.0)
 
     flips = 0
     worst_settle = 0.0
     for toggle, end in zip(toggles, ends):
+        stop = end - SETTLE_MARGIN
         before = (times >= toggle - BEFORE_START) & (times <= toggle - BEFORE_STOP)
-        following = (times > toggle) & (times < end)
+        following = (times > toggle) & (times < stop)
         if not np.any(before):
             raise MeasureError(f"no carrier cycles before the toggle at {toggle * 1e9:.2f} ns")
         if np.count_nonzero(following) < MIN_SETTLE_CYCLES:
             raise MeasureError(f"fewer than {MIN_SETTLE_CYCLES} carrier cycles follow "
                                f"the toggle at {toggle * 1e9:.2f} ns")
         phase_before = circular_mean(phases[before])
-        phase_after = circular_mean(phases[following & (times >= end - AFTER_SPAN)])
+        phase_after = circular_mean(phases[following & (times >= stop - AFTER_SPAN)])
 
         step = wrap180(phase_after - phase_before)
         if abs(wrap180(step - 180.0)) <= FLIP_TOLERANCE:
@@ -299,63 +363,111 @@ def expected_slot(node, direction):
     return second if rises_first else first
 
 
+def differential_slot(stage, direction):
+    """Slot of a crossing of p_k - n_k, which is that of p_k."""
+    return expected_slot(f"p{stage}", direction)
+
+
+def _ring_setup(t, nodes, edges, t0, t1):
+    for node in RING_NODES:
+        if node not in nodes:
+            raise MeasureError(f"ring node {node} is missing")
+    t = _check_wave(t)[0]
+    waves = {}
+    for node in RING_NODES:
+        try:
+            waves[node] = _check_wave(t, nodes[node])[1]
+        except MeasureError as error:
+            raise MeasureError(f"ring node {node}: {error}") from None
+    t0, t1 = _check_window(t, t0, t1)
+    return t, waves, _window_edges(edges, t0, t1)
+
+
+def _crossing_phases(times, signs, window, name):
+    """Mean phase of the rising and the falling crossings of one waveform."""
+    cycles = window.size - 1
+    inside = (times >= window[0]) & (times < window[-1])
+    phases = {}
+    for direction in (1, -1):
+        label = f"{name} {'rising' if direction > 0 else 'falling'}"
+        found = times[inside & (signs == direction)]
+        if found.size == 0:
+            raise MeasureError(f"ring transition {label} never occurs, so the ring is not running")
+        index = np.searchsorted(window, found, side="right") - 1
+        phase = 360.0 * (found - window[index]) / (window[index + 1] - window[index])
+        mean = circular_mean(phase)
+
+        # Each occurrence belongs to the cycle of its nominal position,
+        # so an edge that sits near a reference edge is not counted twice.
+        nominal = phase - wrap180(phase - mean)
+        cycle = index + np.rint((nominal - mean) / 360.0).astype(int)
+        consecutive = np.unique(cycle).size == cycle.size and \
+            cycle.max() - cycle.min() + 1 == cycle.size
+        if not consecutive or cycle.size < cycles - 1:
+            raise MeasureError(f"ring transition {label} is missing from or repeated in "
+                               f"some reference cycles ({cycle.size} in {cycles} cycles)")
+        phases[direction] = mean
+    return phases
+
+
 def transition_phases(t, nodes, edges, vdd, t0, t1):
-    """Mean phase of each of the 36 ring transitions against the reference.
+    """Mean phase of each of the 36 single-ended ring transitions at vdd/2.
 
     Returns a dict (node, direction) -> degrees in [0, 360), with direction
     +1 for rising and -1 for falling.
     """
-    window = _window_edges(edges, t0, t1)
-    cycles = window.size - 1
+    t, waves, window = _ring_setup(t, nodes, edges, t0, t1)
     phases = {}
     for node in RING_NODES:
-        if node not in nodes:
-            raise MeasureError(f"ring node {node} is missing")
-        times, signs = crossings(t, nodes[node], vdd / 2.0)
-        inside = (times >= window[0]) & (times < window[-1])
-
-        for direction in (1, -1):
-            name = f"{node} {'rising' if direction > 0 else 'falling'}"
-            found = times[inside & (signs == direction)]
-            if found.size == 0:
-                raise MeasureError(f"ring transition {name} never occurs, so the ring is not running")
-            index = np.searchsorted(window, found, side="right") - 1
-            phase = 360.0 * (found - window[index]) / (window[index + 1] - window[index])
-            mean = circular_mean(phase)
-
-            # Each occurrence belongs to the cycle of its nominal position,
-            # so an edge that sits near a reference edge is not counted twice.
-            nominal = phase - wrap180(phase - mean)
-            cycle = index + np.rint((nominal - mean) / 360.0).astype(int)
-            consecutive = np.unique(cycle).size == cycle.size and \
-                cycle.max() - cycle.min() + 1 == cycle.size
-            if not consecutive or cycle.size < cycles - 1:
-                raise MeasureError(f"ring transition {name} is missing from or repeated in "
-                                   f"some reference cycles ({cycle.size} in {cycles} cycles)")
-            phases[(node, direction)] = mean
+        times, signs = crossings(t, waves[node], vdd / 2.0)
+        for direction, phase in _crossing_phases(times, signs, window, node).items():
+            phases[(node, direction)] = phase
     return phases
 
 
-def edge_error_deg(t, nodes, edges, vdd, t0, t1):
-    """Largest distance of a ring transition from the 20 degree grid, degrees."""
-    phases = transition_phases(t, nodes, edges, vdd, t0, t1)
-    keys = list(phases)
-    residual = np.array([phases[key] - SLOT_DEGREES * expected_slot(*key) for key in keys])
+def differential_phases(t, nodes, edges, t0, t1):
+    """Mean phase of each of the 18 zero crossings of p_k - n_k.
 
-    # Least squares on wrapped residuals, started from the circular mean.
+    Returns a dict (stage, direction) -> degrees in [0, 360), with direction
+    +1 where p_k - n_k rises.
+    """
+    t, waves, window = _ring_setup(t, nodes, edges, t0, t1)
+    phases = {}
+    for stage in range(RING_STAGES):
+        difference = waves[f"p{stage}"] - waves[f"n{stage}"]
+        times, signs = crossings(t, difference, 0.0)
+        for direction, phase in _crossing_phases(times, signs, window, f"p{stage} - n{stage}").items():
+            phases[(stage, direction)] = phase
+    return phases
+
+
+def _grid_error(residual):
+    """Largest wrapped residual after a least-squares offset, degrees."""
+    residual = np.asarray(residual, dtype=float)
     offset = circular_mean(residual)
     for _ in range(3):
         offset += float(np.mean(wrap180(residual - offset)))
     return float(np.max(np.abs(wrap180(residual - offset))))
 
 
+def edge_error_deg(t, nodes, edges, vdd, t0, t1):
+    """Largest distance of a differential ring crossing from the 20 degree grid."""
+    phases = differential_phases(t, nodes, edges, t0, t1)
+    return _grid_error([phase - SLOT_DEGREES * differential_slot(*key)
+                        for key, phase in phases.items()])
+
+
+def single_ended_error_deg(t, nodes, edges, vdd, t0, t1):
+    """Largest distance of a single-ended ring transition from the 20 degree grid."""
+    phases = transition_phases(t, nodes, edges, vdd, t0, t1)
+    return _grid_error([phase - SLOT_DEGREES * expected_slot(*key)
+                        for key, phase in phases.items()])
+
+
 def detuning(t, nodes, edges, vdd, t0, t1):
     """Detuning d = 18 t_s / T - 1 of the eight uninjected stages."""
-    phases = transition_phases(t, nodes, edges, vdd, t0, t1)
-    slot = {}
-    for (node, direction), phase in phases.items():
-        slot.setdefault(expected_slot(node, direction), []).append(phase)
-    slot_phase = {key: circular_mean(values) for key, values in slot.items()}
+    phases = differential_phases(t, nodes, edges, t0, t1)
+    slot_phase = {differential_slot(*key): phase for key, phase in phases.items()}
 
     span = RING_STAGES - 1
     first_half = (slot_phase[span] - slot_phase[0]) % 360.0

@@ -260,6 +260,41 @@ def test_pout_known_amplitude_and_whole_cycle_window():
         pytest.approx(expected - 10 * math.log10(2), abs=0.05)
 
 
+EXACT_DBM = 10 * math.log10(AMPLITUDE ** 2 / (2 * 50) / 1e-3)
+
+
+def coarse_case(step, offset):
+    fine = time_grid(30 * PERIOD, step=5e-12)
+    edges = measure.reference_edges(fine, reference(fine), VDD)
+    t = np.arange(offset, 30 * PERIOD, step)
+    return t, edges
+
+
+@pytest.mark.parametrize("offset", [0.0, 7e-12, 31e-12])
+def test_pout_on_50ps_grid(offset):
+    t, edges = coarse_case(50e-12, offset)
+    pout = measure.pout_dbm(t, carrier(t, phase_deg=30.0), edges, 2e-9, 29 * PERIOD)
+    assert pout == pytest.approx(EXACT_DBM, abs=0.02)
+
+
+def test_pout_on_uneven_grid_below_50ps():
+    rng = np.random.default_rng(3)
+    t = np.cumsum(50e-12 * (0.6 + 0.4 * rng.random(30000)))
+    t = t[t < 30 * PERIOD]
+    edges = measure.reference_edges(t, reference(t), VDD)
+    pout = measure.pout_dbm(t, carrier(t, phase_deg=30.0), edges, 2e-9, 29 * PERIOD)
+    assert pout == pytest.approx(EXACT_DBM, abs=0.02)
+
+
+def test_pout_on_200ps_grid_reads_low():
+    # Linear interpolation scales the carrier by 1 - (pi f h)^2 / 3.
+    t, edges = coarse_case(200e-12, 7e-12)
+    pout = measure.pout_dbm(t, carrier(t, phase_deg=30.0), edges, 2e-9, 29 * PERIOD)
+    loss = 20 * math.log10(1 - (math.pi * 9 * F_REF * 200e-12) ** 2 / 3)
+    assert loss < -0.15
+    assert pout == pytest.approx(EXACT_DBM + loss, abs=0.005)
+
+
 @pytest.mark.parametrize("level", [-33.0, -20.0])
 @pytest.mark.parametrize("upper", [True, False])
 def test_spur_planted_on_one_side(level, upper):
@@ -311,10 +346,11 @@ def data_wave(t, toggles, width=100e-12):
     return VDD * level
 
 
-def flip_case(steps, taus, t_end=850e-9, delay=0.2e-9):
+def flip_case(steps, taus, t_end=850e-9, delay=0.2e-9, stop=870e-9, start=0.0):
     nominal = [300e-9, 600e-9]
     toggles = [time + delay for time in nominal]
-    t = time_grid(870e-9)
+    t = time_grid(stop)
+    t = t[t >= start]
     edges = measure.reference_edges(t, reference(t), VDD)
     vout = carrier(t, phase_deg=step_phase(t, toggles, steps, taus))
     return measure.flips_and_settle(t, vout, data_wave(t, toggles), edges, VDD, nominal, t_end)
@@ -339,13 +375,74 @@ def test_flips_counted_only_near_180(steps, flips):
     assert flip_case(steps, (5e-9, 5e-9))[0] == flips
 
 
+CARRIER_PERIOD_NS = PERIOD / 9 * 1e9
+
+
+def band_entry_ns(tau):
+    return tau * math.log(18) * 1e9
+
+
 @pytest.mark.parametrize("taus", [(5e-9, 8e-9), (8e-9, 5e-9)])
 def test_settle_is_worst_toggle(taus):
-    carrier_period = PERIOD / 9
     flips, settle = flip_case((180, 180), taus)
-    band_entry = max(taus) * math.log(18) * 1e9
+    band_entry = band_entry_ns(max(taus))
     assert flips == 2
-    assert band_entry - 1.05 * carrier_period * 1e9 < settle <= band_entry
+    assert band_entry - 1.05 * CARRIER_PERIOD_NS < settle <= band_entry
+
+
+def two_toggles(phase):
+    nominal = [300e-9, 600e-9]
+    toggles = [time + 0.2e-9 for time in nominal]
+    t = time_grid(870e-9)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    vout = carrier(t, phase_deg=phase(t, toggles))
+    return t, vout, data_wave(t, toggles), edges, nominal
+
+
+def early_second_step(t, toggles):
+    return step_phase(t, [toggles[0], toggles[1] - 4e-9], (180, 180), (5e-9, 5e-9))
+
+
+def test_settle_window_stops_short_of_next_toggle(monkeypatch):
+    # The second toggle's phase starts to move 4 ns before its data pin
+    # crosses vdd/2, which is inside a window that runs up to that crossing.
+    t, vout, data, edges, nominal = two_toggles(early_second_step)
+    flips, settle = measure.flips_and_settle(t, vout, data, edges, VDD, nominal, 850e-9)
+    assert flips == 2
+    assert band_entry_ns(5e-9) - 1.05 * CARRIER_PERIOD_NS < settle <= band_entry_ns(5e-9)
+
+    monkeypatch.setattr(measure, "SETTLE_MARGIN", 0.0)
+    _, settle = measure.flips_and_settle(t, vout, data, edges, VDD, nominal, 850e-9)
+    assert settle > 290
+
+
+def code_step_bump(t, toggles):
+    # A code step at 450 ns pulls the phase 40 degrees for about 20 ns.
+    bump = 40 * np.exp(-((t - 460e-9) / 10e-9) ** 2)
+    return step_phase(t, toggles, (180, 180), (5e-9, 5e-9)) + bump
+
+
+def test_settle_window_ends_given_per_toggle():
+    t, vout, data, edges, nominal = two_toggles(code_step_bump)
+    _, settle = measure.flips_and_settle(t, vout, data, edges, VDD, nominal, 850e-9)
+    assert settle > 160
+
+    flips, settle = measure.flips_and_settle(t, vout, data, edges, VDD, nominal, 850e-9,
+                                             ends=[450e-9, 850e-9])
+    assert flips == 2
+    assert band_entry_ns(5e-9) - 1.05 * CARRIER_PERIOD_NS < settle <= band_entry_ns(5e-9)
+
+
+@pytest.mark.parametrize("ends, message", [
+    ([650e-9, 850e-9], "not after it and by"),
+    ([200e-9, 850e-9], "not after it and by"),
+    ([450e-9, 860e-9], "not after it and by"),
+    ([450e-9], "1 settle window ends for 2 toggles"),
+])
+def test_settle_window_ends_checked(ends, message):
+    t, vout, data, edges, nominal = two_toggles(code_step_bump)
+    with pytest.raises(MeasureError, match=message):
+        measure.flips_and_settle(t, vout, data, edges, VDD, nominal, 850e-9, ends=ends)
 
 
 def test_settle_needs_twenty_cycles():
@@ -401,6 +498,26 @@ def test_slips_dead_carrier_counts_every_cycle():
     assert measure.slips(t, 1e-3 * np.sin(2 * np.pi * F_REF * t), edges, 4e-9, 24 * PERIOD) == window.size - 1
 
 
+@pytest.mark.parametrize("detuning", [-0.001, 0.001])
+def test_slips_slow_drift_without_turn(detuning):
+    # 0.1 % of 405 MHz over 2 us drifts 292 degrees, so every reference
+    # cycle holds nine carrier cycles and the phase never turns.
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    vout = carrier(t, frequency=F_REF * (1 + detuning))
+    t0, t1 = 50e-9, 2.05e-6
+    _, phases = measure.cycle_phase(t, vout, edges, t0, t1)
+    assert 250 < np.ptp(phases) < 360
+    assert measure.slips(t, vout, edges, t0, t1) >= 1
+
+
+def test_slips_locked_phase_swing():
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    vout = carrier(t, phase_deg=20 * np.sin(2 * np.pi * F_REF * t + 0.3))
+    assert measure.slips(t, vout, edges, 50e-9, 2.05e-6) == 0
+
+
 # ---------------------------------------------------------------- supply power
 
 def test_pdd_known_power_on_uneven_grid():
@@ -429,7 +546,7 @@ def test_pdd_wrong_sign_fails():
 
 def ring_case(stage_delays, offset_deg=37.0, cycles=10, second_lap=None):
     ref_edges = 3e-9 + np.arange(-1, cycles + 1) * PERIOD
-    t = time_grid(3e-9 + cycles * PERIOD, step=20e-12)
+    t = time_grid(3e-9 + (cycles + 0.5) * PERIOD, step=20e-12)
     edges = measure.reference_edges(t, reference(t), VDD)
     chain = ring_events(stage_delays, second_lap)
     events = {key: time + offset_deg / 360 * PERIOD for key, time in chain.items()}
@@ -444,63 +561,117 @@ def window_of(edges):
     return edges[1] - 1e-9, edges[-1] + 1e-9
 
 
+def ring_figure(function, t, nodes, edges):
+    return function(t, nodes, edges, VDD, *window_of(edges))
+
+
+def move(events, stage, direction, degrees):
+    """Moves one differential crossing, both rails together."""
+    events[(f"p{stage}", direction)] += degrees / 360 * PERIOD
+    events[(f"n{stage}", -direction)] += degrees / 360 * PERIOD
+
+
 @pytest.mark.parametrize("offset_deg", [37.0, -0.5, 359.8])
 def test_edge_error_ideal_ring(offset_deg):
     t, edges, events, ref_edges = ring_case(ideal_delays(), offset_deg)
     nodes = ring_nodes(t, ref_edges, events)
-    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) < 0.01
+    assert ring_figure(measure.edge_error_deg, t, nodes, edges) < 0.01
+    assert ring_figure(measure.single_ended_error_deg, t, nodes, edges) < 0.01
 
 
-def test_edge_error_one_transition_moved():
+@pytest.mark.parametrize("stage, direction", [(5, 1), (5, -1), (0, 1), (8, -1)])
+@pytest.mark.parametrize("degrees", [1.5, -1.5])
+def test_edge_error_one_crossing_moved(stage, direction, degrees):
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    move(events, stage, direction, degrees)
+    nodes = ring_nodes(t, ref_edges, events)
+
+    # The least-squares offset takes 1.5/18 degree, so the moved crossing is
+    # left 1.5 * 17/18 degrees from its slot.
+    error = ring_figure(measure.edge_error_deg, t, nodes, edges)
+    assert error == pytest.approx(1.5 * 17 / 18, abs=0.005)
+
+    phases = measure.differential_phases(t, nodes, edges, *window_of(edges))
+    slot = measure.differential_slot(stage, direction)
+    assert phases[(stage, direction)] == pytest.approx((37.0 + 20 * slot + degrees) % 360, abs=0.005)
+
+
+def test_edge_error_single_ended_asymmetry():
+    # p0 switches 5 degrees late and n0 5 degrees early on both edges, as an
+    # injection that pulls one rail does. p0 - n0 still crosses on its slot.
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    for direction in (1, -1):
+        events[("p0", direction)] += 5 / 360 * PERIOD
+        events[("n0", direction)] -= 5 / 360 * PERIOD
+    nodes = ring_nodes(t, ref_edges, events)
+    assert ring_figure(measure.single_ended_error_deg, t, nodes, edges) == pytest.approx(5.0, abs=0.01)
+    assert ring_figure(measure.edge_error_deg, t, nodes, edges) < 0.01
+
+
+def test_single_ended_error_one_transition_moved():
     t, edges, events, ref_edges = ring_case(ideal_delays())
     events[("p5", 1)] += 2.0 / 360 * PERIOD
     nodes = ring_nodes(t, ref_edges, events)
 
     # The least-squares offset takes 2/36 degree, so the moved edge is left
     # 2 * 35/36 degrees from its slot.
-    error = measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+    error = ring_figure(measure.single_ended_error_deg, t, nodes, edges)
     assert error == pytest.approx(2.0 * 35 / 36, abs=0.01)
 
 
-def test_edge_error_swapped_nodes():
+@pytest.mark.parametrize("function", [measure.edge_error_deg, measure.single_ended_error_deg])
+def test_edge_error_swapped_nodes(function):
     t, edges, events, ref_edges = ring_case(ideal_delays())
     nodes = ring_nodes(t, ref_edges, events)
     nodes["p3"], nodes["p4"] = nodes["p4"], nodes["p3"]
-    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) > 150
+    assert ring_figure(function, t, nodes, edges) > 90
 
 
-def test_edge_error_inverted_node():
+def test_edge_error_swapped_rails():
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    nodes["p6"], nodes["n6"] = nodes["n6"], nodes["p6"]
+    assert ring_figure(measure.edge_error_deg, t, nodes, edges) > 150
+
+
+def test_single_ended_error_inverted_node():
     t, edges, events, ref_edges = ring_case(ideal_delays())
     nodes = ring_nodes(t, ref_edges, events)
     nodes["n6"] = VDD - nodes["n6"]
-    assert measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges)) > 150
+    assert ring_figure(measure.single_ended_error_deg, t, nodes, edges) > 150
 
 
-def test_edge_error_stopped_node_fails():
+@pytest.mark.parametrize("function", [measure.edge_error_deg, measure.single_ended_error_deg,
+                                      measure.detuning])
+def test_edge_error_stopped_node_fails(function):
     t, edges, events, ref_edges = ring_case(ideal_delays())
     nodes = ring_nodes(t, ref_edges, events)
     nodes["n6"] = np.zeros_like(t)
     with pytest.raises(MeasureError, match="not running"):
-        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+        ring_figure(function, t, nodes, edges)
 
 
-def test_edge_error_glitch_fails():
+@pytest.mark.parametrize("function", [measure.edge_error_deg, measure.single_ended_error_deg])
+def test_edge_error_glitch_fails(function):
     t, edges, events, ref_edges = ring_case(ideal_delays())
     nodes = ring_nodes(t, ref_edges, events)
     high = nodes["p2"] > VDD / 2
     glitch = (t > edges[4] + 8e-9) & (t < edges[4] + 8.3e-9) & high
     assert np.any(glitch)
     nodes["p2"] = np.where(glitch, 0.0, nodes["p2"])
+    nodes["n2"] = np.where(glitch, VDD, nodes["n2"])
     with pytest.raises(MeasureError, match="repeated"):
-        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+        ring_figure(function, t, nodes, edges)
 
 
-def test_edge_error_missing_node_fails():
+@pytest.mark.parametrize("function", [measure.edge_error_deg, measure.single_ended_error_deg,
+                                      measure.detuning, measure.transition_phases])
+def test_edge_error_missing_node_fails(function):
     t, edges, events, ref_edges = ring_case(ideal_delays())
     nodes = ring_nodes(t, ref_edges, events)
-    del nodes["p7"]
-    with pytest.raises(MeasureError, match="p7 is missing"):
-        measure.edge_error_deg(t, nodes, edges, VDD, *window_of(edges))
+    del nodes["n4"]
+    with pytest.raises(MeasureError, match="n4 is missing"):
+        ring_figure(function, t, nodes, edges)
 
 
 @pytest.mark.parametrize("detuning", [0.02, -0.02, 0.0])
@@ -508,7 +679,7 @@ def test_edge_error_missing_node_fails():
 def test_detuning_known_stage_delay(detuning, offset_deg):
     t, edges, events, ref_edges = ring_case(detuned_delays(detuning), offset_deg)
     nodes = ring_nodes(t, ref_edges, events)
-    assert measure.detuning(t, nodes, edges, VDD, *window_of(edges)) == pytest.approx(detuning, abs=0.001)
+    assert ring_figure(measure.detuning, t, nodes, edges) == pytest.approx(detuning, abs=0.001)
 
 
 def test_detuning_averages_both_half_cycles():
@@ -516,4 +687,183 @@ def test_detuning_averages_both_half_cycles():
     # the falling one, so d is their mean of 2 %.
     t, edges, events, ref_edges = ring_case(detuned_delays(0.03), second_lap=detuned_delays(0.01))
     nodes = ring_nodes(t, ref_edges, events)
-    assert measure.detuning(t, nodes, edges, VDD, *window_of(edges)) == pytest.approx(0.02, abs=0.001)
+    assert ring_figure(measure.detuning, t, nodes, edges) == pytest.approx(0.02, abs=0.001)
+
+
+def test_detuning_reads_differential_crossings():
+    # The last crossing of each half cycle moves 2 degrees late, so the
+    # eight stages span 162 degrees instead of 160 on both halves.
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    move(events, 8, 1, 2.0)
+    move(events, 8, -1, 2.0)
+    nodes = ring_nodes(t, ref_edges, events)
+    assert ring_figure(measure.detuning, t, nodes, edges) == pytest.approx(162 / 160 - 1, abs=0.001)
+
+
+# ---------------------------------------------------------------- windows past the record
+
+def carrier_record(stop=20 * PERIOD, start=0.0):
+    t = time_grid(25 * PERIOD)
+    t = t[(t >= start) & (t <= stop)]
+    edges = measure.reference_edges(t, reference(t), VDD)
+    return t, carrier(t, phase_deg=20.0), edges
+
+
+def supply_current(vout):
+    return None if vout is None else -1e-3 - 0.1 * vout
+
+
+CARRIER_FIGURES = {
+    "slips": lambda t, v, e, t0, t1: measure.slips(t, v, e, t0, t1),
+    "pout_dbm": lambda t, v, e, t0, t1: measure.pout_dbm(t, v, e, t0, t1),
+    "sideband_dbc": lambda t, v, e, t0, t1: measure.sideband_dbc(t, v, e, t0, t1, 2),
+    "spur_dbc": lambda t, v, e, t0, t1: measure.spur_dbc(t, v, e, t0, t1),
+    "harmonic_amplitudes": lambda t, v, e, t0, t1: measure.harmonic_amplitudes(t, v, e, t0, t1, [9]),
+    "cycle_phase": lambda t, v, e, t0, t1: measure.cycle_phase(t, v, e, t0, t1),
+    "pdd_mw": lambda t, v, e, t0, t1: measure.pdd_mw(t, np.full_like(t, 1.8), supply_current(v), t0, t1),
+}
+
+
+@pytest.mark.parametrize("name", CARRIER_FIGURES)
+def test_carrier_window_inside_record(name):
+    t, vout, edges = carrier_record()
+    CARRIER_FIGURES[name](t, vout, edges, 4e-9, 19 * PERIOD)
+
+
+@pytest.mark.parametrize("name", CARRIER_FIGURES)
+@pytest.mark.parametrize("cut", ["end", "start"])
+def test_carrier_window_past_record_fails(name, cut):
+    # The record still holds many whole cycles of the window, so only the
+    # window check can catch it.
+    if cut == "end":
+        t, vout, edges = carrier_record(stop=15 * PERIOD)
+    else:
+        t, vout, edges = carrier_record(start=8 * PERIOD)
+    with pytest.raises(MeasureError, match="outside the record"):
+        CARRIER_FIGURES[name](t, vout, edges, 4e-9, 19 * PERIOD)
+
+
+def test_window_within_rounding_of_record_end():
+    t, vout, edges = carrier_record()
+    assert measure.slips(t, vout, edges, 4e-9, t[-1] + 0.5e-12) == 0
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.slips(t, vout, edges, 4e-9, t[-1] + 5e-12)
+
+
+@pytest.mark.parametrize("stop, start", [(800e-9, 0.0), (870e-9, 200e-9)])
+def test_flips_window_past_record_fails(stop, start):
+    with pytest.raises(MeasureError, match="outside the record"):
+        flip_case((180, 180), (5e-9, 5e-9), stop=stop, start=start)
+
+
+RING_FIGURES = [measure.edge_error_deg, measure.single_ended_error_deg, measure.detuning,
+                measure.transition_phases]
+
+
+@pytest.mark.parametrize("function", RING_FIGURES)
+def test_ring_window_past_record_fails(function):
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    window = window_of(edges)
+    keep = t <= edges[-4] + 2e-9
+    t = t[keep]
+    nodes = {name: wave[keep] for name, wave in nodes.items()}
+    edges = measure.reference_edges(t, reference(t), VDD)
+    with pytest.raises(MeasureError, match="outside the record"):
+        function(t, nodes, edges, VDD, *window)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.differential_phases(t, nodes, edges, *window)
+
+
+# ---------------------------------------------------------------- worst of several readings
+
+@pytest.mark.parametrize("values", [(-31.5, -34.0), (-34.0, -31.5)])
+def test_worse_larger(values):
+    assert measure.worse(values) == -31.5
+
+
+@pytest.mark.parametrize("values", [(-13.2, -12.7), (-12.7, -13.2)])
+def test_worse_smaller(values):
+    assert measure.worse(values, larger_is_worse=False) == -13.2
+
+
+def test_worse_keeps_counts_whole():
+    assert measure.worse([0, 3, 1]) == 3
+    assert isinstance(measure.worse([0, 3, 1]), int)
+    assert measure.worse([float("-inf"), -40.0]) == -40.0
+
+
+def test_worse_without_readings_fails():
+    with pytest.raises(MeasureError, match="no readings"):
+        measure.worse([])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.worse([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------- garbled input
+
+def garble(kind, t, vout):
+    t, vout = t.copy(), vout.copy()
+    if kind == "missing waveform":
+        return t, None, "missing"
+    if kind == "NaN in waveform":
+        vout[len(vout) // 2] = np.nan
+        return t, vout, "NaN"
+    if kind == "NaN in time":
+        t[len(t) // 2] = np.nan
+        return t, vout, "strictly increasing"
+    if kind == "time going back":
+        middle = len(t) // 2
+        t[middle], t[middle + 1] = t[middle + 1], t[middle]
+        return t, vout, "strictly increasing"
+    if kind == "repeated time":
+        t[len(t) // 2] = t[len(t) // 2 - 1]
+        return t, vout, "strictly increasing"
+    return t, vout[:-3], "points against"
+
+
+GARBLES = ["missing waveform", "NaN in waveform", "NaN in time", "time going back",
+           "repeated time", "short waveform"]
+
+
+@pytest.mark.parametrize("kind", GARBLES)
+@pytest.mark.parametrize("name", CARRIER_FIGURES)
+def test_garbled_carrier_fails(kind, name):
+    t, vout, edges = carrier_record()
+    t, vout, message = garble(kind, t, vout)
+    with pytest.raises(MeasureError, match=message):
+        CARRIER_FIGURES[name](t, vout, edges, 4e-9, 19 * PERIOD)
+
+
+@pytest.mark.parametrize("kind", GARBLES)
+def test_garbled_ring_node_fails(kind):
+    t, edges, events, ref_edges = ring_case(ideal_delays())
+    nodes = ring_nodes(t, ref_edges, events)
+    t, nodes["p3"], message = garble(kind, t, nodes["p3"])
+    if kind not in ("NaN in time", "time going back", "repeated time"):
+        message = "ring node p3: .*" + message
+    with pytest.raises(MeasureError, match=message):
+        ring_figure(measure.edge_error_deg, t, nodes, edges)
+
+
+@pytest.mark.parametrize("kind", ["missing waveform", "NaN in waveform", "short waveform"])
+def test_garbled_data_fails(kind):
+    t = time_grid(870e-9)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    t, data, message = garble(kind, t, data_wave(t, [300.2e-9, 600.2e-9]))
+    with pytest.raises(MeasureError, match=message):
+        measure.flips_and_settle(t, carrier(t), data, edges, VDD, [300e-9, 600e-9], 850e-9)
+
+
+@pytest.mark.parametrize("change", ["NaN", "order"])
+def test_garbled_reference_edges_fail(change):
+    t, vout, edges = carrier_record()
+    edges = edges.copy()
+    if change == "NaN":
+        edges[4] = np.nan
+    else:
+        edges[4], edges[5] = edges[5], edges[4]
+    with pytest.raises(MeasureError, match="reference edges"):
+        measure.slips(t, vout, edges, 4e-9, 19 * PERIOD)
+    with pytest.raises(MeasureError, match="reference edges"):
+        measure.pout_dbm(t, vout, edges, 4e-9, 19 * PERIOD)
