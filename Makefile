@@ -45,9 +45,9 @@ signoff:
 ring bias_start bias_trim inject:
 	signoff sim signoff/kalo_tx.toml $@ --corner $(CORNER) --out build/sim-$@-$(CORNER)
 
-# The whole-IP benches are too long for CI with the first-cut bias.
+RANGE ?= 1
 tx mismatch:
-	signoff sim benches/whole_ip.toml $@ --corner $(CORNER) --at high_range=1 --out build/sim-$@-$(CORNER)
+	signoff sim signoff/kalo_tx.toml $@ --corner $(CORNER) --at high_range=$(RANGE) --out build/sim-$@-$(CORNER)
 
 # The recorded sweep: free-running codes that straddle 45 MHz at every
 # corner and crossing, written to trim/codes.csv
