@@ -3,7 +3,7 @@ kalo_bias trim testbench
 * bias_trim.sp
 * kalo_bias trim law over all 32 codes
 * ------------------------------------------------------------------------
-.param tcode=1u tfirst=40u
+.param tcode=1u tfirst=4u
 .param tstop={tfirst+32*tcode}
 
 * ---------------------------------------------------------------- supply
@@ -28,74 +28,21 @@ rt0 p0 trim0 1k
 vsense vdd vddb 0
 xb vddb 0 trim4 trim3 trim2 trim1 trim0 vbn vbp vbtail kalo_bias
 
-* ---------------------------------------------------------------- ring starving gates
-* xn1 and xp1 are the replicas, their drains held at vdd/2 by ammeters
+* ---------------------------------------------------------------- ring and combiner gate loads
+* Per rail and stage one starving device, on every ring node one injection
+* limiter, and 16 combiner tail units. xn1, xp1 and xt1 are the replicas,
+* their drains held by ammeters.
 vin mid dn 0
 vip dp  mid 0
-xn1  dn  vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn2  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn3  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn4  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn5  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn6  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn7  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn8  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn9  mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn10 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn11 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn12 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn13 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn14 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn15 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn16 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn17 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn18 mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp1  dp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp2  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp3  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp4  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp5  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp6  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp7  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp8  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp9  mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp10 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp11 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp12 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp13 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp14 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp15 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp16 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp17 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp18 mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-
-* ---------------------------------------------------------------- combiner tail gates
-* xt1 is the tail replica, its drain held at 0.2 V by an ammeter
+xn1  dn   vbn    0   0   sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58
+xp1  dp   vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xn2  mid  vbn    0   0   sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  m=17
+xp2  mid  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=17
+xln  mid  vbn    0   0   sky130_fd_pr__nfet_01v8 w=6  l=2 ad=1.74 as=1.74 pd=12.58  ps=12.58  m=18
+xlp  mid  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58  ps=36.58  m=18
 vit low dt 0
-xt1  dt  vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt4  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt5  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt6  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt7  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt8  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt9  low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt10 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt11 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt12 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt13 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt14 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt15 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt16 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt17 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt18 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt19 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt20 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt21 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt22 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt23 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt24 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1  dt   vbtail 0   0   sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58   ps=4.58
+xt2  low  vbtail 0   0   sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58   ps=4.58   m=15
 
 * ---------------------------------------------------------------- run
 .csparam tcode={tcode}
@@ -105,7 +52,7 @@ xt24 low vbtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 
 .control
 set num_threads=1
-save v(vbn) v(vbp) i(vin) i(vip) i(vit) i(vsense)
+save i(vin) i(vip) i(vit) i(vsense)
 tran 1n $&tstop 0 5n
 
 * current of each code, read just before the next edge
@@ -116,17 +63,15 @@ let k = 0
 while k < 32
   let tst = tfirst + k*tcode
   let tend = tst + tcode - 5n
-  meas tran inow find i(vin) at=$&tend
-  let iun[k] = inow*1e6
-  meas tran inow find i(vip) at=$&tend
-  let iup[k] = inow*1e6
-  meas tran vnend find v(vbn) at=$&tend
-  meas tran vpend find v(vbp) at=$&tend
+  meas tran inend find i(vin) at=$&tend
+  meas tran ipend find i(vip) at=$&tend
+  let iun[k] = inend*1e6
+  let iup[k] = ipend*1e6
 
-  * settling: last sample outside 0.1 % of the final gate drive
+  * settling: last time either replica is outside 0.1 % of its final current
   let inwin = (time gt tst) * (time lt tend)
-  let badn = inwin * (abs(v(vbn) - vnend) gt 1e-3*vnend)
-  let badp = inwin * (abs(v(vbp) - vpend) gt 1e-3*(vsup - vpend))
+  let badn = inwin * (abs(i(vin) - inend) gt 1e-3*inend)
+  let badp = inwin * (abs(i(vip) - ipend) gt 1e-3*ipend)
   let tlast = vecmax(time * badn)
   let tlastp = vecmax(time * badp)
   if tlastp > tlast
@@ -141,14 +86,15 @@ while k < 32
 end
 
 * figures
-let iunit_typ_ua = iun[16]
+* The fine steps are those into codes 9 to 19, the rest are outer steps.
 let tmid = tfirst + 16*tcode
 let tmidend = tmid + tcode - 5n
 meas tran isup avg i(vsense) from=$&tmid to=$&tmidend
 meas tran itail find i(vit) at=$&tmidend
+let iunit_typ_ua = iun[16]
+let iunit_p_typ_ua = iup[16]
 let itail_typ_ua = itail*1e6
 let bias_power_uw = isup*vsup*1e6
-let iunit_p_typ_ua = iup[16]
 let trim_span = vecmax(iun)/vecmin(iun)
 let trim_step_mid_pct = 0
 let trim_step_outer_pct = 0
@@ -161,7 +107,7 @@ while k < 32
   if step <= 0
     let trim_reversals = trim_reversals + 1
   end
-  if k > 8 & k < 24
+  if k > 8 & k < 20
     if step > trim_step_mid_pct
       let trim_step_mid_pct = step
     end
@@ -183,9 +129,15 @@ while k < 32
   end
   let k = k + 1
 end
+let fine_centre_ua = sqrt(iun[8]*iun[19])
+let fine_low_pct = 100*(1 - iun[8]/fine_centre_ua)
+let fine_high_pct = 100*(iun[19]/fine_centre_ua - 1)
 print iun iup settle
 echo "iunit_typ_ua = $&iunit_typ_ua"
 echo "iunit_p_typ_ua = $&iunit_p_typ_ua"
+echo "fine_centre_ua = $&fine_centre_ua"
+echo "fine_low_pct = $&fine_low_pct"
+echo "fine_high_pct = $&fine_high_pct"
 echo "trim_span = $&trim_span"
 echo "trim_step_mid_pct = $&trim_step_mid_pct"
 echo "trim_step_outer_pct = $&trim_step_outer_pct"

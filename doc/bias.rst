@@ -1,3 +1,8 @@
+.. ------------------------------------------------------------------------
+.. bias.rst
+.. kalo_bias constant-gm bias and trim
+.. ------------------------------------------------------------------------
+
 ==========================================
 kalo_bias: bias and starving-current trim
 ==========================================
@@ -6,45 +11,43 @@ kalo_bias: bias and starving-current trim
 =========
 
 kalo_bias sets the starving current of the ring (vbn, vbp) and the tail
-bias of the combiner (vbtail) from a constant-gm core, through a 5-bit
-segmented trim. Every figure in this document is from the schematic
-(circuits/kalo_bias.spice) simulated with ngspice through ``signoff sim``,
-and each names the run that produced it.
+bias of the combiner (vbtail) from a constant-gm core through one 5-bit
+segmented trim DAC. It holds 114 devices (MOSFETs and resistors). Every
+figure below is from the schematic (circuits/kalo_bias.spice) simulated
+with ngspice through ``signoff sim``, and each names its bench.
 
-The core is a beta multiplier in weak inversion. xm1 and the eight units
-xm2a to xm2h (K = 8) share their gates, four res_high_po segments of 2 by
-57.4 um (xr1 to xr4, about 37 kohm) sit under xm2, and the pfet mirror
-xm3, xm4 forces equal branch currents. The branch current is about 1.8 uA at tt and rises with
-absolute temperature over the resistance.
+The core is a beta multiplier in weak inversion. xm1 and xm2 (eight
+fingers of xm1, K = 8) share their gates, xr1 (2 by 220 um of res_high_po)
+sits under xm2, and the pfet mirror xm3, xm4 forces equal branch currents
+of about 2.2 uA at tt. The mirror pfets are 6 um long, short enough that
+the core settles within about 1 us of the ramp. A start-up leg turns the
+core on and then off: the long pfet xs1 holds the kick node high and xs3
+pulls pg down until xs2, a copy of xm1, sees core current and pulls the
+kick node low. While the kick node is high, xs4 and xs5 also pull the DAC
+gate line ps and vbp down, because their diodes would otherwise slew them
+from vdd for several microseconds.
 
 A falling share is added without a second loop. xm9 copies the core
-current into the wide diode xmd, which is shunted by the string xc1 to
-xc6 (about 390 kohm). The string takes the diode voltage over its
-resistance, which falls with temperature, and xmd takes the rest. xm10 (four thirds of xm3)
-minus the copy xme leaves one third of the core current plus the string
-current in xns. At tt and code 16 the mean starving current is 91.6 uA at
--20 C, 91.4 uA at 27 C and 89.8 uA at 85 C (scratch run with all 36
-starving loads, schematic), so the trimmed current follows mainly the
-resistor corner.
+current into the weak-inversion diode xmd, which is shunted by xrc. xrc
+takes the diode voltage over its resistance, which falls with temperature,
+and xmd takes the rest. xm10 (four thirds of xm3) less the copy xme leaves
+a third of the core current plus the xrc current in the diode xns. xnc
+copies it into xps, the diode of the DAC gate line ps.
 
-xnc copies four times the reference current into xps, the diode of the
-DAC gate line ps. Three identical DACs hang on ps, each built from one
-finger shape (pfet, 2 um by 8 um). DAC a feeds the starving-nfet diode
-xnd, DAC b feeds the moderate-inversion diode xnw, whose two copies xns0
-and xns1 feed the starving-pfet diode xpd, and DAC c feeds the tail diode
-xtd. The diodes are scaled copies of the loads, so a ring starving nfet
-or pfet carries 16 times the DAC current and a combiner tail unit about
-twice it. Every DAC branch conducts at all times and a pair of pfet
-switches steers it either to its output or to vss, so no device on ps
-changes state when the code changes.
+The DAC branches are pfets on ps. Every branch conducts at all times and a
+pair of pfet switches steers it to vbn or to vss, so no device on ps
+changes state when the code changes. The sum flows into xnd, an nfet diode
+at the density of the ring's starving nfets, which gives vbn. xnp copies
+1.5 times the xnd current into xpd, a pfet diode at the density of the
+ring's starving pfets, which gives vbp, and xpt copies xpd into xtd, which
+gives vbtail. vbp and vbtail therefore follow the trimmed current. The DAC
+current (about 19 uA at tt) and the vbp branch (about 28 uA) are set by
+settling rather than by power: the ring puts about 2800 um2 of gate on vbp
+and 1000 um2 on vbn, and the diodes' gm sets the time constant of each
+line. xcp is a MOS capacitor on vbp (to vdd).
 
-A start-up leg turns the core on at power-up and then switches itself
-off. The kick node is pulled up by three 0.42 by 20 um pfets in series,
-and while it is high xs3 pulls pg down. Once the core conducts, xs2 (a copy
-of xm1) pulls the kick node below 25 mV and xs3 is off.
-
-The trim pins are CMOS levels. Each pin drives a minimum inverter and its
-complement, and a NOR, four NANDs and three inverters decode the segment.
+The trim pins are CMOS levels. Each pin drives an inverter for its
+complement, and three gates decode codes 8 and up, 20 and up and 24 and up.
 The decoder draws no static current.
 
 2. Ports
@@ -52,250 +55,203 @@ The decoder draws no static current.
 
 The ports are listed below in netlist order.
 
-+---------+-----------+---------------------------------------------------+
-| Port    | Direction | Description                                       |
-+=========+===========+===================================================+
-| vdd     | supply    | 1.62 to 1.98 V                                    |
-+---------+-----------+---------------------------------------------------+
-| vss     | supply    | ground                                            |
-+---------+-----------+---------------------------------------------------+
-| trim4,  | input     | segment select, CMOS levels                       |
-| trim3   |           |                                                   |
-+---------+-----------+---------------------------------------------------+
-| trim2 to| input     | step inside the segment, CMOS levels              |
-| trim0   |           |                                                   |
-+---------+-----------+---------------------------------------------------+
-| vbn     | output    | gate of the 18 ring starving nfets (20/2 um)      |
-+---------+-----------+---------------------------------------------------+
-| vbp     | output    | gate of the 18 ring starving pfets (60/2 um)      |
-+---------+-----------+---------------------------------------------------+
-| vbtail  | output    | gate of up to 24 combiner tail units (2/1 um)     |
-+---------+-----------+---------------------------------------------------+
++----------------+-----------+----------------------------------------------+
+| Port           | Direction | Description                                  |
++================+===========+==============================================+
+| vdd, vss       | supply    | 1.62 to 1.98 V, ground                       |
++----------------+-----------+----------------------------------------------+
+| trim4 to trim0 | input     | trim code, CMOS levels, through 1 kohm       |
++----------------+-----------+----------------------------------------------+
+| vbn            | output    | 18 ring starving nfets (20/2 um) and 18      |
+|                |           | injection limiters (6/2 um)                  |
++----------------+-----------+----------------------------------------------+
+| vbp            | output    | 18 ring starving pfets (60/2 um) and 18      |
+|                |           | injection limiters (18/2 um)                 |
++----------------+-----------+----------------------------------------------+
+| vbtail         | output    | 16 combiner tail units (2/1 um)              |
++----------------+-----------+----------------------------------------------+
 
-3. Figures
-==========
-
-The figures below are from bias_trim (``signoff sim CONFIG bias_trim
---corner C``, schematic) and bias_start (100 ns ramp). I_unit is the
-drain current of a replica starving device with its drain held at vdd/2,
-read at code 16. The power is the mean current of the block's own vdd pin
-at code 16 times vdd.
-
-+------------------------------+--------+---------+--------+
-| Figure                       | tt     | ss_cold | ff_hot |
-+==============================+========+=========+========+
-| I_unit, nfet replica (uA)    | 91.3   | 80.1    | 104.8  |
-+------------------------------+--------+---------+--------+
-| I_unit, pfet replica (uA)    | 91.6   | 79.4    | 105.8  |
-+------------------------------+--------+---------+--------+
-| tail unit current (uA)       | 10.7   | 10.5    | 10.7   |
-+------------------------------+--------+---------+--------+
-| core current, iref_ua (uA)   | 1.84   | 1.36    | 2.54   |
-+------------------------------+--------+---------+--------+
-| power (uW)                   | 93     | 72      | 123    |
-+------------------------------+--------+---------+--------+
-
-The pfet and nfet replicas agree within 2.6 % over all 32 codes at tt,
-within 5.5 % at the worst crossing (ff_hot with res and cap high), as
-bias_trim's trim_np_worst_pct reports.
-
-4. Trim law
+3. Trim law
 ===========
 
-The code is 8 s + f, with s = trim[4:3] the segment and f = trim[2:0] the
-step. In units of one DAC finger the DAC current is given below. A quarter
-step is four fingers in series.
+The law has a fine region in the middle and coarse steps on either side.
+Inside each region the branches of a bit share one length and differ only
+in finger count, so the binary ratios hold over the corners. The DAC
+current in units of one 2/4 um finger of xb0 is given below.
 
-+---------+-------+-------------------------+------------------------+
-| Segment | Codes | DAC fingers             | Step weights of f      |
-+=========+=======+=========================+========================+
-| 0       | 0-7   | 30 + weights of f       | 1, 2, 4                |
-+---------+-------+-------------------------+------------------------+
-| 1       | 8-15  | 38 + weights of f       | 1/4, 1/2, 1            |
-+---------+-------+-------------------------+------------------------+
-| 2       | 16-23 | 40 + weights of f       | 1/4, 1/2, 1            |
-+---------+-------+-------------------------+------------------------+
-| 3       | 24-31 | 43 + weights of f       | 1.25, 2.5, 5.25        |
-+---------+-------+-------------------------+------------------------+
++-------+--------------------------------------+----------------+
+| Codes | DAC current                          | Step           |
++=======+======================================+================+
+| 0-7   | 28 + 0.79 c                          | 0.79 (2.9 %)   |
++-------+--------------------------------------+----------------+
+| 8-19  | I(8) + 0.20 (c - 8)                  | 0.20 (0.58 %)  |
++-------+--------------------------------------+----------------+
+| 20-23 | I(19) + 1.02 (c - 19)                | 1.02 (3.0 %)   |
++-------+--------------------------------------+----------------+
+| 24-31 | I(23) + 1.11 (c - 23)                | 1.11 (2.9 %)   |
++-------+--------------------------------------+----------------+
 
-The 30 base fingers are on in every code. Segments 1 to 3 add 8 fingers,
-segments 2 and 3 add 2, and segment 3 adds 3 more. The middle segments
-share one set of quarter steps, so the step from code 15 to code 16 is
-2 fingers less 7 quarter steps. Segment 3 uses unequal weights so that its
-steps stay near 3 % while its reach grows.
+The 28 base fingers (xb0) are on in every code. The bases xa8, xa16, xa20
+and xa24 are steered in at codes 8, 16, 20 and 24, and the groups gl, gf,
+gh and gt carry the steps of their region. Linear steps in each region lose
+some span against a geometric law, and with at least 10 fine steps of at
+most 0.6 % and no other step above 3.0 % the law cannot span more than
+about 1.97 : 1. The measured span is 1.80 to 1.82 : 1 (below).
 
-The measured law is below (bias_trim at each corner, schematic). A step
-is the rise of the nfet replica current from one code to the next. The
-middle steps are those into codes 9 to 23, which include the boundary
-from code 15 to 16, and the outer steps are the rest, which include the
-boundaries 7-8 and 23-24.
+The measured law is listed below (bias_trim at each corner, schematic).
+The fine steps are those into codes 9 to 19 and the outer steps the rest.
 
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
-| Figure               | tt     | ss_cold | ff_hot | ff_hot,     | ss_cold,| ss_cold,    | ff_hot,     |
-|                      |        |         |        | 1.62 V      | 1.98 V  | res low     | res high    |
-+======================+========+=========+========+=============+=========+=============+=============+
-| trim_span            | 1.771  | 1.771   | 1.766  | 1.769       | 1.767   | 1.760       | 1.778       |
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
-| trim_step_mid_pct    | 0.69   | 0.74    | 0.69   | 0.70        | 0.71    | 0.70        | 0.72        |
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
-| trim_step_outer_pct  | 3.49   | 3.46    | 3.51   | 3.52        | 3.45    | 3.43        | 3.54        |
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
-| trim_reversals       | 0      | 0       | 0      | 0           | 0       | 0           | 0           |
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
-| trim_settle_ns       | 337    | 303     | 374    | 383         | 297     | 278         | 419         |
-+----------------------+--------+---------+--------+-------------+---------+-------------+-------------+
++----------------------------------------+--------+---------+--------+
+| Figure                                 | tt     | ss_cold | ff_hot |
++========================================+========+=========+========+
+| trim_span                              | 1.813  | 1.821   | 1.799  |
++----------------------------------------+--------+---------+--------+
+| trim_step_mid_pct                      | 0.580  | 0.580   | 0.574  |
++----------------------------------------+--------+---------+--------+
+| trim_step_outer_pct                    | 2.98   | 3.00    | 2.95   |
++----------------------------------------+--------+---------+--------+
+| trim_reversals                         | 0      | 0       | 0      |
++----------------------------------------+--------+---------+--------+
+| fine region, codes 8 to 19, below and  | 3.05,  | 3.06,   | 3.01,  |
+| above its centre (%)                   | 3.14   | 3.15    | 3.10   |
++----------------------------------------+--------+---------+--------+
+| centre of the fine region (uA)         | 105.03 | 89.11   | 125.29 |
++----------------------------------------+--------+---------+--------+
+| nfet replica at code 16 (uA)           | 106.56 | 90.42   | 127.08 |
++----------------------------------------+--------+---------+--------+
+| pfet replica at code 16 (uA)           | 103.31 | 86.84   | 121.87 |
++----------------------------------------+--------+---------+--------+
+| tail unit current at code 16 (uA)      | 12.60  | 12.11   | 12.85  |
++----------------------------------------+--------+---------+--------+
+| trim_settle_ns (both replicas to 0.1 %)| 470    | 461     | 473    |
++----------------------------------------+--------+---------+--------+
+| bias_power_uw at code 16               | 150.5  | 115.2   | 197.2  |
++----------------------------------------+--------+---------+--------+
 
-The middle segments meet the 0.8 % bar and the outer segments the 3.6 %
-bar at every corner and crossing. The span is 1.77 : 1, short of the
-plan's 2 : 1, for a reason of arithmetic. With three binary step bits a
-segment whose steps are at most r spans at most 1 + 7 r + 5 r^2 + r^3,
-which is 1.057 for 0.8 % and 1.259 for 3.6 %. With the three boundaries
-the whole law then spans at most 1.91 : 1 (1.97 : 1 if the boundary
-between the middle segments takes an outer step), and the quarter-finger
-resolution costs the rest. The stricter goal of 0.8 % steps over all 32
-codes (1.28 : 1) is not reachable either, because the res_high_po sheet
-corner alone moves the current by 1.32 : 1 (280 to 370 ohm per square),
-and a constant-gm current cannot fall slower than 1/R. The measured need
-(section 5) is covered by the segmented law.
+4. Needed starving current
+==========================
 
-5. Spread and trim codes
+The ring needs roughly the same starving current at a corner whatever the
+bias, so the needs were taken from the first cut of kalo_bias (git HEAD
+before this netlist, 292 devices). benches/bias_trim.sp as it stood then
+was run on that netlist at each corner, and its nfet replica current iun
+was read at the codes where the first cut's ring reached 45 MHz with the
+combiner load (runs/trim_sweep.md): between codes 25 and 26 at tt and 15
+and 16 at ff_hot, and at ss_cold code 31 (40.74 MHz) scaled by 45/40.74.
+The geometric mean of the two codes is used. Each need is raised by 1.5 %
+for the load of the injection limiters (about 2.4 %) and a trim aimed
+about 1 % slow.
+
++---------+-----------------------------+-------------+-----------------+
+| Corner  | First cut, iun (uA)         | Need (uA)   | New codes       |
++=========+=============================+=============+=================+
+| tt      | 101.35, 104.31 (25, 26)     | 104.36      | 12 to 13 (fine) |
++---------+-----------------------------+-------------+-----------------+
+| ss_cold | 105.15 (31) x 45/40.74      | 117.88      | 28 to 29        |
++---------+-----------------------------+-------------+-----------------+
+| ff_hot  | 104.19, 104.82 (15, 16)     | 106.07      | 2 to 3          |
++---------+-----------------------------+-------------+-----------------+
+
+With the present law (bias_trim, schematic) the tt need lies 0.3 % below
+the centre of the fine region. The ss_cold need lies 7.2 % below code 31
+and the ff_hot need 7.9 % above code 0, so every corner has more than 3 %
+to spare at both ends. The range spans 0.847 (ss_cold) to 1.193 (ff_hot)
+times the tt current at a fixed code.
+
+5. Start-up and settling
 ========================
 
-The free-running ring (injection gates at vss, 30 fF of combiner load on
-every node) was run on kalo_bias at code 16 at the three corners and the
-four crossings. runs/bias_spread.md holds every frequency with its run,
-both for the core alone and for the design with the falling share.
+bias_start ramps vdd from 0 V in 100 ns or 1 ms with code 16 on the pins.
+It reads the core current (drain current of xm1) at the end of the run,
+and settle_ns, the last time either replica is outside 0.1 % of its
+current 10 us after the ramp, counted from the start of the ramp.
 
-The frequencies at code 16 are listed below (runs/bias_spread.md,
-schematic). Without the falling share the spread is 1.85 : 1, and with it
-1.36 : 1. The rest follows the resistor corner, with both slow cases at
-res high and both fast ones at res low.
++---------------------------------+--------+---------+--------+
+| Figure                          | tt     | ss_cold | ff_hot |
++=================================+========+=========+========+
+| iref_ua, 100 ns ramp            | 2.20   | 1.68    | 3.00   |
++---------------------------------+--------+---------+--------+
+| settle_ns, 100 ns ramp          | 1932   | 1841    | 1896   |
++---------------------------------+--------+---------+--------+
 
-+------------------------------+-------------+-------------------+
-| Corner                       | core alone  | with the falling  |
-|                              | (MHz)       | share (MHz)       |
-+==============================+=============+===================+
-| tt                           | 46.49       | 46.50             |
-+------------------------------+-------------+-------------------+
-| ss_cold                      | 33.30       | 38.47             |
-+------------------------------+-------------+-------------------+
-| ff_hot                       | 61.53       | 52.19             |
-+------------------------------+-------------+-------------------+
-| ff, 1.62 V, 85 C, res low    | 56.89       | 51.13             |
-+------------------------------+-------------+-------------------+
-| ss, 1.98 V, -20 C, res high  | 35.36       | 41.48             |
-+------------------------------+-------------+-------------------+
-| ss, 1.62 V, -20 C, res low   | 41.49       | 47.23             |
-+------------------------------+-------------+-------------------+
-| ff, 1.98 V, 85 C, res high   | 47.73       | 38.53             |
-+------------------------------+-------------+-------------------+
-
-At the end codes the slowest case (ss_cold, code 31) runs at 45.92 MHz
-and the fastest (ff_hot, code 0) at 39.41 MHz, so every case reaches
-45 MHz. The margin is 2.0 % of frequency at the top and 12.4 % at the
-bottom. The estimated codes for 45 MHz are near 10 at tt, 29 to 30 at
-ss_cold, 27 to 28 at ff with res high, and 4 to 5 at ff_hot. The ring
-frequency rises only as the 0.65 power of I_unit at ss_cold, so the
-1.36 : 1 frequency spread asks for about 1.5 : 1 of current.
-
-The law is placed low on purpose. The typical corner lands near code 10,
-inside the middle segments, and the top end keeps a small margin for the
-slowest case. A mismatch sample more than 2 sigma slow at tt needs a code
-below 8 and gets the 3 % steps of segment 0. If the final loads move the
-ring, the whole law can be shifted by the finger count of xps (one finger
-moves every code by about 2 %).
-
-6. Start-up
-===========
-
-bias_start ramps vdd from 0 V in 100 ns or 1 ms with code 16 on the pins
-and reads the core current 20 us after the ramp. The core current is the
-drain current of xm1, the diode of the core's first branch, read as the
-device's own id (``@m.xb.xm1.msky130_fd_pr__nfet_01v8[id]``). The bench
-also prints iref_start_ua, the same current at t = 0, which is 0 in every
-run because the deck starts from vdd = 0.
-
-The core current 20 us after the ramp is listed below (bias_start, schematic).
-
-+-----------------+-----------------+-----------------+
-| Corner          | 100 ns ramp     | 1 ms ramp       |
-+=================+=================+=================+
-| tt              | 1.84 uA         | 1.84 uA         |
-+-----------------+-----------------+-----------------+
-| ss_cold         | 1.36 uA         | 1.36 uA         |
-+-----------------+-----------------+-----------------+
-| ff_hot          | 2.54 uA         | 2.54 uA         |
-+-----------------+-----------------+-----------------+
-| ff, 1.62 V, 85 C| 2.45 uA         | 2.45 uA         |
-+-----------------+-----------------+-----------------+
-| ss, 1.98 V,     | 1.44 uA         | 1.44 uA         |
-| -20 C           |                 |                 |
-+-----------------+-----------------+-----------------+
-| ss, res low     | 1.84 uA         | 1.84 uA         |
-+-----------------+-----------------+-----------------+
-| ff, res high    | 1.90 uA         | 1.90 uA         |
-+-----------------+-----------------+-----------------+
+The core settles within about 1 us. The DAC gate line ps and the two
+outputs set settle_ns: after the start-up pulls release them, vbn and vbp
+approach their final values with time constants near 0.2 us, so 0.1 % takes
+close to 2 us (doc/failures/bias-output-settling.rst). A code step
+settles within 0.5 us (trim_settle_ns above). The whole-IP benches start
+from the bias's operating point, so this start time does not enter them.
 
 With the start-up leg disconnected (tests/faults/bias_startup_open.patch)
-the same runs read between 0.36 pA and 0.71 nA, so the core has no other
-way out of its zero state.
+the core current read 1.7e-6 uA at tt with the 100 ns ramp and 2.4e-8 uA
+at ss_cold with the 1 ms ramp (bias_start, schematic).
 
-The outputs take longer than the core. After a 100 ns ramp at tt the
-average of the two replicas is within 1 % of its final value after 6.8 us
-and within 0.1 % after 9.8 us (scratch power-up run of the bias_trim
-loads at code 0, schematic). The slow part is the pfet gate line of the
-core (pg), whose 54 by 18 um devices were sized for matching.
+6. Ripple
+=========
+
+bias_start switches the drains of two starving nfets and two starving
+pfets between vdd/2 and 0.1 V from the rail at 405 MHz, 10 us after the
+ramp, both rails in phase so that they do not cancel. vbias_ripple_pct is
+the shift of either replica's mean current over the last 0.5 us of
+switching from its current before the switching, in percent. The swing at
+405 MHz itself (swing_n_pct, swing_p_pct) is printed for information.
+
++-------------------------------+--------+---------+--------+
+| Figure                        | tt     | ss_cold | ff_hot |
++===============================+========+=========+========+
+| nfet replica mean shift (%)   | 0.044  | 0.030   | 0.047  |
++-------------------------------+--------+---------+--------+
+| pfet replica mean shift (%)   | 0.126  | 0.080   | 0.132  |
++-------------------------------+--------+---------+--------+
+
+With 400 um2 of MOS capacitor on both lines the pfet shift read 0.09 % at
+tt, but the capacitor on vbn slowed a code step past 0.5 us, so the vbn
+capacitor was removed. The vbp line misses 0.1 % at tt and ff_hot.
 
 7. Matching
 ===========
 
-A mismatch run of 40 fixed-seed samples at tt and code 16 (scratch bench
-with all 18 starving loads of each type reporting through one ammeter,
-``signoff sim --samples 40``, schematic) gives a standard deviation of
-0.97 % for the mean of the nfet and pfet load currents, and 1.06 % for
-each alone. With 0.8 % of ring frequency for 1 % of I_unit this is 0.78 %
-of frequency (1 sigma), inside the 1 % budget. The largest shares, from
-single-device threshold offsets of 1 mV in a scratch copy, are listed
-below in percent of I_unit (1 sigma, mean of both replicas).
+A Pelgrom estimate from the kit's threshold constants (3.36 mV um for the
+nfet, 5.86 mV um for the pfet) and gm/I read from the device sizes gives
+the shares below for 1 sigma of the nfet replica current. The estimate was
+made before the last sizing change, which doubled xnc, xps and the DAC
+branches (smaller shares there) and shortened the core mirror from 16 to
+6 um (larger shares for xm9 and xm10), and it has not been redone. No
+mismatch simulation of kalo_bias alone has been run; the mismatch bench
+shows the effect on the whole transmitter.
 
-+--------+----------------------------------+------------+
-| Device | Role                             | Share (%)  |
-+========+==================================+============+
-| xnd    | starving-nfet diode (3.1/5 um)   | 0.32       |
-+--------+----------------------------------+------------+
-| xm10   | sum, four thirds of the core     | 0.29       |
-+--------+----------------------------------+------------+
-| xps    | DAC reference diode              | 0.26       |
-+--------+----------------------------------+------------+
-| xpd    | starving-pfet diode (15.1/4 um)  | 0.24       |
-+--------+----------------------------------+------------+
-| xns    | reference diode of the sum       | 0.23       |
-+--------+----------------------------------+------------+
-| xm9    | copy into the falling share      | 0.22       |
-+--------+----------------------------------+------------+
-| xm1    | core diode                       | 0.18       |
-+--------+----------------------------------+------------+
-| xm3    | core pfet diode                  | 0.16       |
-+--------+----------------------------------+------------+
++-------------+------------------------------------+-----------+
+| Pair        | Role                               | Share (%) |
++=============+====================================+===========+
+| xns, xnc    | sum into the DAC reference         | 1.2       |
++-------------+------------------------------------+-----------+
+| xps, xb0    | DAC reference and base             | 1.0       |
++-------------+------------------------------------+-----------+
+| xm10, xm3   | four thirds of the core current    | 0.5       |
++-------------+------------------------------------+-----------+
+| xme, xmd    | copy of the falling-share diode    | 0.45      |
++-------------+------------------------------------+-----------+
+| xm9, xm3    | copy into the falling share        | 0.4       |
++-------------+------------------------------------+-----------+
+| xnd         | vbn diode against the ring         | 0.35      |
++-------------+------------------------------------+-----------+
+| xm1, xm2    | core pair                          | 0.3       |
++-------------+------------------------------------+-----------+
 
-These 21 devices add up (root sum of squares) to 0.77 %. The rest of the
-0.97 % comes from the other DAC branches, the resistors and the kit's
-width and length terms on the threshold offset, which the single-device
-estimate leaves out.
+The sum (root sum of squares) is about 1.8 %, against 1 %. xns, xnc, xps
+and xb0 run in moderate inversion at a few uA and must move to strong
+inversion (longer devices) to meet the budget.
 
 8. Limits
 =========
 
 The open points are listed below.
 
-- The block draws 93 uW at tt and 123 uW at ff_hot, against a budget of
-  about 60 uW. The always-on DAC branches (about 26 uA at tt) and the vbp
-  diode at one eighth of I_unit (11 uA) are the main parts. They were
-  kept for settling and matching.
-- After power-up the outputs need about 10 us to settle to 0.1 %
-  (section 6). A whole-IP bench must let the bias settle before its lock
-  window.
-- trim_settle_ns covers steps between adjacent codes only. A jump over
-  many codes settles more slowly, since vbp has a time constant near
-  150 ns behind 12 pF of gate load.
-- The span is 1.77 : 1 rather than 2 : 1 (section 4).
+- Power is 150 uW at tt and 197 uW at ff_hot, against about 60 uW, because
+  the DAC and vbp branch currents were raised for settling.
+- The replicas settle in 1.8 to 1.9 us after the ramp, against 1 us
+  (doc/failures/bias-output-settling.rst).
+- The pfet replica's mean shifts by 0.13 % under the ripple stimulus at tt
+  and ff_hot, against 0.1 %.
+- The mismatch estimate is 1.8 % against 1 % (section 7).
+- The span is 1.80 to 1.82 : 1 against 2 : 1. No law with the required
+  fine and outer steps can exceed about 1.97 : 1 (section 3).

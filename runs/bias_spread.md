@@ -1,5 +1,9 @@
 # Free-running spread on kalo_bias
 
+This is a record of the first cut of kalo_bias (292 devices). The netlist
+named below is that first cut, not the present circuits/kalo_bias.spice,
+whose figures are in doc/bias.rst.
+
 The ring runs free on kalo_bias at code 16 (trim4 high, the other pins
 low, each through 1 kohm). The injection gates are tied to vss, so every
 node keeps its even load, and every ring node carries 30 fF of estimated
