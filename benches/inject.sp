@@ -10,11 +10,15 @@ vref ref_src 0 pulse(0 {vdd} 5n 1n 1n {0.5/45e6-1n} {1/45e6})
 rref ref_src ref 1k
 xinject vdd 0 ref inj_p inj_n kalo_inject
 
-* next stage: one injection device on each output and its wire
-xload_p drain_p inj_p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_n drain_n inj_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rdrain_p vdd drain_p 10k
-rdrain_n vdd drain_n 10k
+* stage 0's switches: an nfet and a pfet gate on each line
+xdown_p down_p inj_p 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_p   up_p   inj_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_n down_n inj_n 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_n   up_n   inj_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rdown_p vdd down_p 10k
+rup_p   up_p   0   10k
+rdown_n vdd down_n 10k
+rup_n   up_n   0   10k
 cwire_p inj_p 0 5f
 cwire_n inj_n 0 5f
 

@@ -29,8 +29,8 @@ xkp2 ub ua vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 xkn2 ub ua vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xkn1
 
 * ---------------------------------------------------------------- drivers
-xdpp inj_p ua vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ one injection gate and its wire
-xdpn inj_p ua vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.52 ps=2.52 $ one injection gate and its wire
+xdpp inj_p ua vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ one nfet and one pfet switch gate
+xdpn inj_p ua vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.52 ps=2.52 $ one nfet and one pfet switch gate
 xdnp inj_n ub vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror of xdpp
 xdnn inj_n ub vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.52 ps=2.52 $ mirror of xdpn
 .ends kalo_inject

@@ -2,7 +2,7 @@
 * kalo_stage.spice
 * Current-starved pseudo-differential ring stage
 * ------------------------------------------------------------------------
-.subckt kalo_stage vdd vss vbn vbp in_p in_n out_p out_n inj_p inj_n
+.subckt kalo_stage vdd vss vbn vbp in_p in_n out_p out_n down_p up_p down_n up_n
 
 * ---------------------------------------------------------------- p rail
 xsp1 sp1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=60  l=2   ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 120 um2 for 0.3 % current match
@@ -23,10 +23,18 @@ xlp2 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1.5 ad=0.29  as=0.29  
 xln2 out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xln1
 
 * ---------------------------------------------------------------- injection
-* Every stage carries this pair so that every node sees the same load.
-* Only stage 0 drives the gates; the other stages tie them to vss.
-xip out_p inj_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lock range near 10 % each side
-xin out_n inj_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xip
+* Each output has a limited pull-down and a limited pull-up. Stage 0 drives
+* both switches of an output from one injection line. The other stages hold
+* the nfet switches at vss and the pfet switches at vdd, so every node
+* carries the same devices.
+xdsp out_p down_p dp  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ short switch, small node load
+xdlp dp    vbn    vss vss sky130_fd_pr__nfet_01v8 w=6  l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 of xsn1
+xusp out_p up_p   up  vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ short switch, small node load
+xulp up    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 0.3 of xsp1
+xdsn out_n down_n dn  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ mirror of xdsp
+xdln dn    vbn    vss vss sky130_fd_pr__nfet_01v8 w=6  l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xdlp
+xusn out_n up_n   un  vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ mirror of xusp
+xuln un    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mirror of xulp
 
 * ---------------------------------------------------------------- wire load
 cwp out_p vss 10f $ estimate, removed once drawn
