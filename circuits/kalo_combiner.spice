@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------------
 * kalo_combiner.spice
-* Current-steering edge combiner with two output segments
+* Buffered current-steering edge combiner with two segments
 * ------------------------------------------------------------------------
 .subckt kalo_combiner vdd vss p0 p1 p2 p3 p4 p5 p6 p7 p8 n0 n1 n2 n3 n4 n5 n6 n7 n8 data high_range vbtail rf
 
@@ -11,48 +11,135 @@ xcas   rf     vdd    cs     vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   
 xstp   cs     db     leg_p  vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ low drop at the slow trough
 xstn   cs     dt     leg_n  vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ same as xstp
 
+* --------------------------------------------------------- edge buffers
+* The stacks must switch on the differential crossings of the ring, not
+* on single-ended levels, because the injected stage's outputs have a
+* different shape from the others. Each stage gets a pair of inverters
+* tied by a cross-coupled latch, so a_k and b_k flip together when p_k
+* and n_k cross. b_k follows p_k and a_k follows n_k.
+xap0   a0     p0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ small ring load, fast edge
+xan0   a0     p0     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ small ring load, fast edge
+xbp0   b0     n0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn0   b0     n0     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap0  a0     b0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ half of xap0, regenerates without holding
+xran0  a0     b0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ half of xan0, regenerates without holding
+xrbp0  b0     a0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn0  b0     a0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap1   a1     p1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan1   a1     p1     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp1   b1     n1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn1   b1     n1     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap1  a1     b1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran1  a1     b1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp1  b1     a1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn1  b1     a1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap2   a2     p2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan2   a2     p2     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp2   b2     n2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn2   b2     n2     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap2  a2     b2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran2  a2     b2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp2  b2     a2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn2  b2     a2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap3   a3     p3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan3   a3     p3     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp3   b3     n3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn3   b3     n3     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap3  a3     b3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran3  a3     b3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp3  b3     a3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn3  b3     a3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap4   a4     p4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan4   a4     p4     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp4   b4     n4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn4   b4     n4     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap4  a4     b4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran4  a4     b4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp4  b4     a4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn4  b4     a4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap5   a5     p5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan5   a5     p5     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp5   b5     n5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn5   b5     n5     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap5  a5     b5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran5  a5     b5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp5  b5     a5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn5  b5     a5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap6   a6     p6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan6   a6     p6     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp6   b6     n6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn6   b6     n6     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap6  a6     b6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran6  a6     b6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp6  b6     a6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn6  b6     a6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap7   a7     p7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan7   a7     p7     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp7   b7     n7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn7   b7     n7     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap7  a7     b7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran7  a7     b7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp7  b7     a7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn7  b7     a7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
+xap8   a8     p8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
+xan8   a8     p8     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
+xbp8   b8     n8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
+xbn8   b8     n8     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
+xrap8  a8     b8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
+xran8  a8     b8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp8  b8     a8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
+xrbn8  b8     a8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+
 * ----------------------------------------------------- p leg AND stacks
-* Stack k conducts while pk and pk+1 are both high, for one stage delay
-* in each reference cycle. Every ring node drives one upper and one lower
-* gate so that the ring load stays even.
-xup0   leg_p  p0     mp0    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ drive of two overlapping slow edges
-xlp0   mp0    p1     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup1   leg_p  p1     mp1    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp1   mp1    p2     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup2   leg_p  p2     mp2    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp2   mp2    p3     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup3   leg_p  p3     mp3    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp3   mp3    p4     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup4   leg_p  p4     mp4    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp4   mp4    p5     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup5   leg_p  p5     mp5    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp5   mp5    p6     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup6   leg_p  p6     mp6    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp6   mp6    p7     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup7   leg_p  p7     mp7    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp7   mp7    p8     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xup8   leg_p  p8     mp8    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xlp8   mp8    p0     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
+* Stack k conducts while b_k and b_k+1 are both high, for one stage delay
+* in each reference cycle. Every buffer output drives one upper and one
+* lower gate.
+xup0   leg_p  b0     mp0    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ full gate drive from the buffers
+xlp0   mp0    b1     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup1   leg_p  b1     mp1    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp1   mp1    b2     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup2   leg_p  b2     mp2    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp2   mp2    b3     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup3   leg_p  b3     mp3    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp3   mp3    b4     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup4   leg_p  b4     mp4    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp4   mp4    b5     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup5   leg_p  b5     mp5    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp5   mp5    b6     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup6   leg_p  b6     mp6    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp6   mp6    b7     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup7   leg_p  b7     mp7    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp7   mp7    b8     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xup8   leg_p  b8     mp8    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xlp8   mp8    b0     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
 
 * ----------------------------------------------------- n leg AND stacks
-xun0   leg_n  n0     mn0    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln0   mn0    n1     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun1   leg_n  n1     mn1    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln1   mn1    n2     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun2   leg_n  n2     mn2    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln2   mn2    n3     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun3   leg_n  n3     mn3    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln3   mn3    n4     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun4   leg_n  n4     mn4    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln4   mn4    n5     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun5   leg_n  n5     mn5    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln5   mn5    n6     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun6   leg_n  n6     mn6    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln6   mn6    n7     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun7   leg_n  n7     mn7    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln7   mn7    n8     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xun8   leg_n  n8     mn8    vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
-xln8   mn8    n0     tail   vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ same as xup0
+xun0   leg_n  a0     mn0    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln0   mn0    a1     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun1   leg_n  a1     mn1    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln1   mn1    a2     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun2   leg_n  a2     mn2    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln2   mn2    a3     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun3   leg_n  a3     mn3    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln3   mn3    a4     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun4   leg_n  a4     mn4    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln4   mn4    a5     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun5   leg_n  a5     mn5    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln5   mn5    a6     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun6   leg_n  a6     mn6    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln6   mn6    a7     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun7   leg_n  a7     mn7    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln7   mn7    a8     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xun8   leg_n  a8     mn8    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
+xln8   mn8    a0     tail   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as xup0
 
 * ----------------------------------------------------- segment switches
 * Both halves carry the same series switch so that the low range is
