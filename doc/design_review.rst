@@ -168,3 +168,176 @@ Each is kept below with what the design does about it.
        at most 12 ps at each corner). No duty-cycle range for ref has been
        set or simulated yet.
      - signoff/pending key ref_duty_cycle.
+
+3. Review of the first cut
+==========================
+
+The first cut was read, simulated on the schematic and run through CI. The
+findings keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Unlimited level injection clamps stage 0 (205 uA against a 99 uA
+       starved pull-up), so the reference duty cycle goes straight into
+       the edges: 8.3 degrees single-ended, 1.5 degrees differential and
+       -15 dBc at tt.
+     - high
+     - Symmetric limited injection in ``kalo_stage``: every node carries a
+       pull-down and a pull-up, each in series with a limiter at 0.3 of
+       the starving device, and only stage 0's are driven. Edges are taken
+       on the 18 differential crossings.
+     - Rows edge_spacing and spur (mismatch bench, 8 samples). Own rows on
+       the ring bench: lock_margin, start_phase, duty49 and duty51.
+   * - 13
+     - A whole-IP transient could not run in CI: the bias was 292 of 503
+       devices, needed 3 to 6 us to settle and cost 2.9 to 7.5 CPU minutes
+       per microsecond.
+     - high
+     - ``kalo_bias`` cut to 114 devices. ``.option klu``, on-die
+       decoupling in ``kalo_tx``, lead loss in the board model, and every
+       whole-IP bench starts from the bias's operating point with the ring
+       set by ``.ic`` and opens its windows at 0.5 us.
+     - tx and mismatch benches in ``signoff/kalo_tx.toml`` at every corner
+       (cpu_min_per_us and cpu_min printed). Own row bias_settle on
+       bias_start for the start from a ramp.
+   * - 14
+     - The trim law missed range and resolution: at ss_cold code 31 ran at
+       40.7 MHz, and tt sat in an outer segment with 2.1 % steps.
+     - high
+     - New segmented law: codes 8 to 19 in fine steps of at most 0.6 %
+       around the typical need, coarse steps of at most 3 % elsewhere.
+       The recorded codes come from locked runs with the combiner load.
+     - Own rows on bias_trim (order, span, steps, settling), the lock row
+       at every corner, ``trim/codes.csv`` from ``make trim``.
+   * - 15
+     - The combiner had no window between output power and stress (ring
+       nodes at 2.12 V and kalo_inject at 2.25 V at ff_hot, -18.2 dBm at
+       ss_cold).
+     - high
+     - On-die decoupling holds die vdd. The rest (tail that holds the
+       swing over corners, ring overshoot) belongs to the closing of the
+       corners.
+     - Rows pout_high and pout_low at every corner, own row stress on the
+       tx bench at every corner and range.
+   * - 16
+     - Benches read better than the chip: exact 50 % reference, data 0
+       only, bisection on an unsettled bias, trim settling counted in gate
+       voltage.
+     - medium
+     - Duty rows at 49 % and 51 %. tx and mismatch measure both data
+       values and report the worse. Codes from locked runs. trim_settle
+       counted in replica current.
+     - Ring bench duty rows, tx bench (pout, spur, pdd on both data
+       values), bias_trim row trim_settle.
+   * - 17
+     - The measurement returned numbers for windows past the end of the
+       record.
+     - high
+     - Every windowed function raises an error when its window is not
+       inside the record.
+     - Known-answer tests with truncated records in
+       ``tests/test_measure.py``.
+   * - 18
+     - settle_ns charged the next toggle's disturbance to the previous
+       toggle.
+     - medium
+     - The settle window ends 10 ns before the next event, which the bench
+       names (next toggle or code step).
+     - Known-answer test with two close toggles.
+   * - 19
+     - Output power read 0.15 dB low on 150 to 200 ps steps.
+     - low
+     - Measured windows use a 50 ps maximum step.
+     - Known-answer tests on 50 ps and 200 ps grids; TMAX in
+       ``benches/tx.py`` and ``benches/mismatch.py``.
+   * - 20
+     - The README claimed a whole-IP lock and flip that no run had made.
+     - high
+     - Every figure in the README names its run.
+     - Row function_tt on the tx bench in CI.
+
+4. Review of the revised plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A pull-down pulse corrects a slow ring only, so the faster code of
+       a straddling pair fails to lock at a slow or fast corner.
+     - high
+     - Injection acts on both half cycles and both outputs, so it corrects
+       both ways. The lock range is measured both ways.
+     - Own row lock_margin on the ring bench, row lock at every corner.
+   * - 22
+     - One-way injection has a dead zone where an unlocked ring drifts for
+       microseconds, and slips read 0 for a drift short of a full turn.
+     - high
+     - slips reads at least 1 when the carrier phase wanders more than 90
+       degrees from its mean. The worst start phase is simulated. The
+       mismatch search stops at a code that slips.
+     - Known-answer drift test in ``tests/test_measure.py``, own row
+       start_phase on the ring bench, ``benches/mismatch.py``.
+   * - 23
+     - One correction per reference cycle swings the carrier phase by
+       about 5 degrees per 1 % of detuning, so flips fail above 1.9 %.
+     - high
+     - Coarse steps of at most 3 % leave at most 1.5 % of residual
+       detuning. Flips are toggled at both codes of the pair.
+     - Row flip_settle at every corner (tx bench toggles at both codes).
+   * - 24
+     - A fine region of 2 % either side is only 2 sigma of the bias
+       mismatch.
+     - high
+     - The fine region covers at least 3 % either side of the typical
+       need.
+     - bias_trim figures fine_low_pct and fine_high_pct; edge_spacing and
+       spur with 8 samples.
+   * - 25
+     - The mismatch probes and the 50 ps step cap broke the CPU budget.
+     - medium
+     - At most four probes of 0.3 us, started at the recorded code.
+     - cpu_min printed by the mismatch bench; CI wall time in the README.
+
+5. Scratch studies of injection
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Of four injection schemes, one-edge pulses idle near zero
+       detuning, a shorting switch has two lock states 187 degrees apart,
+       and level injection at 0.6 of the stage current leaves -19 dBc at
+       the load.
+     - high
+     - Current-limited injection on both half cycles.
+     - Ring bench rows, spur and edge_spacing.
+   * - 27
+     - Symmetric limited injection at 0.3 locked from -2.74 to +2.96 %
+       within 0.32 us, but left a 0.70 degree floor, -28 dBc at the load
+       and 0.65 degrees per 1 % of duty error.
+     - high
+     - Adopted as the injection. The spur and floor work is recorded in
+       ``doc/failures``.
+     - Ring bench rows, spur and edge_spacing, duty rows.

@@ -9,8 +9,7 @@ from kalo.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = os.path.join(ROOT, "trim", "codes.csv")
-FIELDS = ["process", "vdd", "temp", "res", "code_lo", "code_hi", "f_lo_mhz", "f_hi_mhz"]
-TARGET_MHZ = 45.0
+FIELDS = ["process", "vdd", "temp", "res", "code_lo", "code_hi", "d_lo_pct", "d_hi_pct", "d_best_pct"]
 
 
 def load(path=CODES):
@@ -27,15 +26,16 @@ def load(path=CODES):
 
 
 def lookup(process, vdd, temp, res, path=CODES):
-    """Both recorded codes for these conditions, the one nearer 45 MHz first."""
+    """Both recorded codes for these conditions, the one nearer the best point first."""
     for row in load(path):
         if (row["process"] == process and abs(float(row["vdd"]) - vdd) < 1e-3
                 and abs(float(row["temp"]) - temp) < 0.5 and row["res"] == res):
             low, high = int(row["code_lo"]), int(row["code_hi"])
             if high != low + 1:
                 raise MeasureError(f"{path}: codes {low} and {high} are not adjacent")
-            error_low = abs(float(row["f_lo_mhz"]) - TARGET_MHZ)
-            error_high = abs(float(row["f_hi_mhz"]) - TARGET_MHZ)
+            best = float(row["d_best_pct"])
+            error_low = abs(float(row["d_lo_pct"]) - best)
+            error_high = abs(float(row["d_hi_pct"]) - best)
             return (low, high) if error_low <= error_high else (high, low)
     raise MeasureError(f"{path} has no code for {process} {vdd} V {temp} C res {res}")
 
