@@ -139,10 +139,10 @@ xgto     vbn     s24b    gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   
 xgtx     vss     s24     gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * ---------------------------------------------------------------- outputs
-xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=10.54  l=6      ad=3.0566  as=3.0566  pd=22.24   ps=22.24   nf=2   $ ring nfet density
-xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=15.81  l=6      ad=4.5849  as=4.5849  pd=33.36   ps=33.36   nf=3 $ 1.5 times xnd, fast vbp
-xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=15.81  l=2      ad=4.5849  as=4.5849  pd=33.36   ps=33.36   nf=3 $ ring pfet density at 1.5 times the dac current
-xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.43   l=2      ad=0.9947  as=0.9947  pd=7.44    ps=7.44
+xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=17.8   l=6      ad=5.162   as=5.162   pd=37.92   ps=37.92   nf=4 $ ring nfet density at the trimmed current
+xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=26.7   l=6      ad=7.743   as=7.743   pd=56.88   ps=56.88   nf=6 $ 1.5 times xnd, fast vbp
+xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=26.7   l=2      ad=7.743   as=7.743   pd=56.88   ps=56.88   nf=6 $ ring pfet density at 1.5 times the dac current
+xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.92   l=2      ad=1.4268  as=1.4268  pd=10.42   ps=10.42  $ 10.7 uA tail unit at the typical code
 xtd      vbtail  vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=1      l=1      ad=0.29    as=0.29    pd=2.58    ps=2.58    $ half a tail unit
 xcp      vdd     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20     l=20     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ decoupling
 .ends kalo_bias
