@@ -22,22 +22,24 @@ RING_NODES = [f"p{k}" for k in range(STAGES)] + [f"n{k}" for k in range(STAGES)]
 
 # ---------------------------------------------------------------- timing
 TMAX_EDGE = 50e-12           # where an edge is measured
-TMAX_COARSE = 200e-12        # frequency and start runs
+TMAX_COARSE = 200e-12        # frequency, lock-range and start runs
 FREE_START = 120e-9
 FREE_STOP = 300e-9
 ACQUIRE_LIMIT = 600e-9
-LOCK_STEP = 120e-9           # after a reference frequency or duty step
-WINDOW_CYCLES = 5
-DUTY_CYCLES = 8
+EARLIEST_EDGE = 300e-9       # the bias and supply settle after the start
+ACQUIRE_CHUNK = 2 * PERIOD
+REACQUIRE_LIMIT = 420e-9     # after a slip
+LOCK_STEP = 80e-9            # after a reference frequency or duty step
+WINDOW_CYCLES = 4
 NEIGHBOUR_PCT = 1.0
-JUMP_PCT = 1.5               # first step of the lock-range walk
-STEP_PCT = 1.0
+JUMP_PCT = 2.0               # first step of the lock-range walk
+STEP_PCT = 1.5
 REFINE_PCT = 0.5
 WALK_LIMIT_PCT = 7.0
 LAG_GUESS = 190.0            # lock point near the best detuning
 LOCK_SPREAD_DEG = 2.0        # largest lag spread of a locked window
 SETTLE_DEG = 10.0 / 9        # 10 degrees of carrier
-START_CHUNK = 100e-9
+START_CHUNK = 50e-9
 START_LIMIT = 1.0e-6
 RAMP_LIMIT = 3.0e-6
 DUTY_OFFSET = 0.0314         # sin(0.01 pi): 1 % of duty
@@ -238,10 +240,13 @@ def detuning_of(mhz):
     return 100.0 * (REF_MHZ / mhz - 1.0)
 
 
-def acquire(session, limit=ACQUIRE_LIMIT):
-    """Run until the lag has held still for a window; False if it never does."""
+def acquire(session, limit=ACQUIRE_LIMIT, earliest=0.0):
+    """Run until the lag has held still for a window, and at least until
+    earliest; False if it never does."""
     while session.now < limit:
-        session.run(4 * PERIOD)
+        session.run(ACQUIRE_CHUNK)
+        if session.now < earliest:
+            continue
         lag, _ = lags(session, max(0.0, session.now - (WINDOW_CYCLES + 0.5) * PERIOD), session.now)
         if lag is not None and lag.size >= WINDOW_CYCLES - 1 and np.ptp(lag) < LOCK_SPREAD_DEG / 4:
             return True
@@ -254,12 +259,13 @@ def step_to(session, f_free, d_free, cycles=WINDOW_CYCLES):
     return edge_figures(session, cycles)
 
 
-def walk(conditions, code, d_code, direction, table):
+def walk(conditions, code, d_code, direction, lag, table):
     """Step the reference outward from a code until the ring slips.
 
-    Returns the last locked d_free, refined once by half a step. The walk
-    only tells lock from slip, so it runs on the coarse time step."""
-    session = Session(conditions, f"walk{code}", code, locked=True, tmax=TMAX_COARSE)
+    Returns the last locked d_free to within REFINE_PCT. The walk only tells
+    lock from slip, so it runs on the coarse time step, and it starts from
+    the ring state of the lag found in the locked run at the code."""
+    session = Session(conditions, f"walk{code}", code, locked=True, slot=slot_for(lag), tmax=TMAX_COARSE)
     if not acquire(session):
         raise measure.MeasureError(f"ring does not lock at code {code}")
     f_free = REF_MHZ / (1 + d_code / 100)
@@ -277,13 +283,22 @@ def walk(conditions, code, d_code, direction, table):
         print(f"* still locked {WALK_LIMIT_PCT} % from code {code}, the walk stops there")
         return last
 
-    # The ring now slips, so the half step is acquired afresh.
+    # The ring now slips, so the first refinement is acquired afresh and
+    # the next ones are stepped to from a locked state.
+    slipped = d_free
     d_free = last + direction * REFINE_PCT
     session.set_frequency(f_free * (1 + d_free / 100))
-    locked = acquire(session, session.now + LOCK_STEP + ACQUIRE_LIMIT / 2)
+    locked = acquire(session, session.now + REACQUIRE_LIMIT)
     table.append((d_free, locked))
+    while locked:
+        last = d_free
+        d_free += direction * REFINE_PCT
+        if abs(slipped - d_free) < REFINE_PCT / 2:
+            break
+        locked = step_to(session, f_free, d_free)["locked"]
+        table.append((d_free, locked))
     session.close()
-    return d_free if locked else last
+    return last
 
 
 def settle_time(session, limit, chunk=START_CHUNK):
@@ -324,7 +339,7 @@ def locked_figures(conditions, code, d_code, duty=False):
     """Edge figures at a code, and for the first code also the duty ends and
     neighbouring detunings."""
     session = Session(conditions, f"locked{code}", code, locked=True)
-    if not acquire(session):
+    if not acquire(session, earliest=EARLIEST_EDGE):
         raise measure.MeasureError(f"ring does not lock at recorded code {code}")
     results = {"code": edge_figures(session, WINDOW_CYCLES)}
     if not results["code"]["locked"]:
@@ -332,8 +347,8 @@ def locked_figures(conditions, code, d_code, duty=False):
     if duty:
         for value in (0.49, 0.51):
             session.set_duty(value)
-            session.run(LOCK_STEP + DUTY_CYCLES * PERIOD)
-            results[value] = edge_figures(session, DUTY_CYCLES)
+            session.run(LOCK_STEP + WINDOW_CYCLES * PERIOD)
+            results[value] = edge_figures(session, WINDOW_CYCLES)
             if not results[value]["locked"]:
                 raise measure.MeasureError(f"ring unlocks at {value:.0%} reference duty")
         session.set_duty(0.5)
@@ -353,9 +368,10 @@ def recorded(conditions, pair=None):
 
     # the slower code walks up, the faster one down
     slow, fast = sorted((first, second), key=lambda code: -d_free[code])
+    lag = {first: results["code"]["lag"], second: other["code"]["lag"]}
     walked = []
-    high = walk(conditions, slow, d_free[slow], 1, walked)
-    low = walk(conditions, fast, d_free[fast], -1, walked)
+    high = walk(conditions, slow, d_free[slow], 1, lag[slow], walked)
+    low = walk(conditions, fast, d_free[fast], -1, lag[fast], walked)
     margin = min(min(d_free[code] - low, high - d_free[code]) for code in (first, second))
     return first, second, d_free, results, other, walked, low, high, margin
 
@@ -461,7 +477,7 @@ def straddle_best(conditions, bias=None):
     # best point: smallest differential edge error over locked reference steps
     centre = nearest(1.0)[0]
     session = Session(conditions, f"best{centre}", centre, locked=True, bias=bias)
-    if not acquire(session):
+    if not acquire(session, earliest=EARLIEST_EDGE):
         raise measure.MeasureError(f"ring does not lock at code {centre}")
     f_free = REF_MHZ / (1 + d_free(centre) / 100)
     points = []
@@ -482,7 +498,7 @@ def straddle_best(conditions, bias=None):
     low, high = nearest(d_best)
     for code in (low, high):
         check = Session(conditions, f"check{code}", code, locked=True, bias=bias)
-        if not acquire(check):
+        if not acquire(check, earliest=EARLIEST_EDGE):
             raise measure.MeasureError(f"code {code} does not lock")
         figures = edge_figures(check, WINDOW_CYCLES)
         check.close()

@@ -28,13 +28,13 @@ xln2 out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 
 * the nfet switches at vss and the pfet switches at vdd, so every node
 * carries the same devices.
 xdsp out_p down_p dp  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ short switch, small node load
-xdlp dp    vbn    vss vss sky130_fd_pr__nfet_01v8 w=6  l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 of xsn1
+xdlp dp    vbn    vss vss sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 0.2 of xsn1
 xusp out_p up_p   up  vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ short switch, small node load
-xulp up    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 0.3 of xsp1
+xulp up    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.2 of xsp1
 xdsn out_n down_n dn  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ mirror of xdsp
-xdln dn    vbn    vss vss sky130_fd_pr__nfet_01v8 w=6  l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xdlp
+xdln dn    vbn    vss vss sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror of xdlp
 xusn out_n up_n   un  vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ mirror of xusp
-xuln un    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mirror of xulp
+xuln un    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror of xulp
 
 * ---------------------------------------------------------------- wire load
 cwp out_p vss 10f $ estimate, removed once drawn

@@ -19,8 +19,10 @@ ring's edges, 20 degrees of the 45 MHz reference apart.
 The reference locks the ring through stage 0. Each of the 18 ring nodes
 carries a limited pull-down (an nfet switch over a limiter nfet on vbn) and
 a limited pull-up (a pfet switch under a limiter pfet on vbp). The limiters
-are 0.3 of the starving devices, so the injection current is 0.3 of the
-stage current and follows the trim. In stage 0 both switches of p0 take
+are 0.2 of the starving devices, so the injection current is 0.2 of the
+stage current and follows the trim. A stronger injection widens the lock
+range but passes more of the reference duty error to the ring edges
+(doc/failures/ring-duty-error.rst). In stage 0 both switches of p0 take
 inj_p and both switches of n0 take inj_n. While the reference is high p0 is
 pulled down and n0 pulled up, and while it is low the reverse, so the
 injection acts on both outputs on both half cycles. In stages 1 to 8 the
@@ -56,20 +58,20 @@ inj_n       output     complement of ref (kalo_inject)
 The devices of one kalo_stage are given in the table below. Each output has
 its own instance of every device, so the two rails mismatch independently.
 
-===================== ====== ====== ====== ==========================================
-Devices of one output Type   W (um) L (um) Reason
-===================== ====== ====== ====== ==========================================
-xsp (starving)        pfet   60     2      120 um2 for 0.3 % current match
-xsn (starving)        nfet   20     2      40 um2 for 0.3 % current match
-xwp (switching)       pfet   14     0.5    7 um2 for 2.2 mV threshold match
-xwn (switching)       nfet   4.6    0.5    2.3 um2 for 2.2 mV threshold match
-xlp, xln (latch)      p, n   1, 0.42 1.5   weaker than the starved inverter
-xds (injection)       nfet   1      0.15   pull-down switch, small node load
-xdl (limiter)         nfet   6      2      0.3 of xsn
-xus (injection)       pfet   2      0.15   pull-up switch, small node load
-xul (limiter)         pfet   18     2      0.3 of xsp
-cw (wire)             cap    10 fF         estimate, removed once drawn
-===================== ====== ====== ====== ==========================================
+===================== ====== ======= ====== ==========================================
+Devices of one output Type   W (um)  L (um) Reason
+===================== ====== ======= ====== ==========================================
+xsp (starving)        pfet   60      2      120 um2 for 0.3 % current match
+xsn (starving)        nfet   20      2      40 um2 for 0.3 % current match
+xwp (switching)       pfet   14      0.5    7 um2 for 2.2 mV threshold match
+xwn (switching)       nfet   4.6     0.5    2.3 um2 for 2.2 mV threshold match
+xlp, xln (latch)      p, n   1, 0.42 1.5    weaker than the starved inverter
+xds (injection)       nfet   1       0.15   pull-down switch, small node load
+xdl (limiter)         nfet   4       2      0.2 of xsn
+xus (injection)       pfet   2       0.15   pull-up switch, small node load
+xul (limiter)         pfet   12      2      0.2 of xsp
+cw (wire)             cap    10 fF          estimate, removed once drawn
+===================== ====== ======= ====== ==========================================
 
 The switch sits at the output and the limiter at the rail, so a ring node
 sees only the drain of a short switch. In stages 1 to 8 the switches are off
@@ -97,12 +99,19 @@ locked, first code              50 ps     edge error (differential and single-en
                                           detuning, then 49 % and 51 % duty, then d_free
                                           1 % above and below
 locked, second code             50 ps     edge error
-lock-range walk from each code  200 ps    reference stepped outward (1.5 %, then 1 %
-                                          steps, one 0.5 % refinement) until the ring slips
+lock-range walk from each code  200 ps    reference stepped outward (2 %, then 1.5 %
+                                          steps) until the ring slips, then refined to 0.5 %
 worst-phase starts              200 ps    three .ic states 140, 180 and 220 degrees from
                                           the lock point
 supply ramp                     200 ps    100 ns ramp, no .ic
 =============================== ========= ===================================================
+
+Each figure of a locked run is the mean over four reference cycles. The
+first window of a locked run ends once the lag holds still, but never
+before 300 ns, to leave the bias and the die supply time to settle after
+the start. Later windows start 80 ns after a step of the reference
+frequency or duty. A walk starts from the ring state of the lag that the
+locked run found at its code, so it locks within a few cycles.
 
 The lock range is read in d_free of the code that is walked. The slower
 code of the pair walks up and the faster one down, and lock_margin_pct is
@@ -122,45 +131,21 @@ of trim/sweep.toml and writes trim/codes.csv.
 5. Results
 ==========
 
-The figures below come from the ring bench at tt on the schematic with the
-kalo_bias of this revision, at codes 13 and 14, which the ring sweep at tt
-(``ring.py --sweep``) returned as the pair around the best point
-(d_free of +0.86 and +0.37 %, best point at +0.39 %). The results are
-listed in the table below.
-
-=============================================== ====================== =============
-Figure                                          tt                     Limit
-=============================================== ====================== =============
-lock range in d_free (lock_low_pct, high)       -5.63 to +3.36 %
-lock margin of the pair (lock_margin_pct)       2.50 %                 at least 1.0
-locked detuning at code 13 (d_locked_pct)       -0.29 %
-edge error at code 13, d_free +0.86 %           0.70 degrees
-edge error at code 14, d_free +0.37 %           1.02 degrees
-single-ended error at codes 13 and 14           2.99 and 3.03 degrees
-edge error at d_free -0.14 and +1.86 %          0.88 and 1.58 degrees
-edge error slope above and below code 13        0.88 and 0.18 degrees
-                                                per 1 %
-edge error at 49 % duty (single-ended)          1.30 (3.70) degrees    at most 1.0
-edge error at 51 % duty (single-ended)          1.63 (3.09) degrees    at most 1.0
-start from three phases (start_phase_ns)        136, 180 and 313 ns    at most 500
-start from a 100 ns supply ramp                 not settled in 3 us
-CPU time of the bench (cpu_min)                 17.4 minutes
-=============================================== ====================== =============
-
-The worst start came from the last of the three states tried, so a worse
-phase may lie beyond it. After the supply ramp, vbn was still at 0.07 V
-1 us after the ramp and 0.8 V at 2 us, so the ring had not started by the
-end of the 3 us run. The edge error at code 14 reads higher than the
-neighbour step from code 13 at nearly the same d_free, which the bench
-does not explain yet.
+The figures of this section will be replaced by those of the sign-off run
+of the ring bench at tt, once trim/codes.csv has been recorded again with
+the 0.2 limiters. The figures of the earlier 0.3 limiters, which missed
+the duty rows, are kept in doc/failures/ring-duty-error.rst.
 
 6. Open items
 =============
 
-The edge error at 49 % and 51 % reference duty is over its 1.0 degree
-rows (doc/failures/ring-duty-error.rst), and a duty range of 45 to 55 %
-needs a duty-cycle corrector in kalo_inject. The floor of the injected
-stage at the best point is over the 0.3 degree budget of the edge row.
-The bench takes 17.4 CPU minutes at tt against about 5, mostly in
-the 50 ps locked runs, so its windows and the walk need shortening before
-it goes into CI.
+With the 0.2 limiters the duty rows pass at tt (doc/failures/ring-duty-error.rst),
+but a duty range of 45 to 55 % needs a duty-cycle corrector in
+kalo_inject. The floor of the injected stage at the best point is over
+the 0.3 degree budget of the edge row. The weaker injection also locks
+more slowly from the worst phase, and this has been run at tt only.
+
+The bench took 22.5 CPU minutes at tt, at codes 13 and 12 with the 0.2
+limiters, against about 5. Most of it goes to the two lock-range walks,
+the 50 ps locked run at the first code and the supply ramp, which now
+settles, so the bench needs further shortening before it goes into CI.
