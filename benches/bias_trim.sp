@@ -38,8 +38,8 @@ xn1  dn   vbn    0   0   sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.
 xp1  dp   vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xn2  mid  vbn    0   0   sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  m=17
 xp2  mid  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=17
-xln  mid  vbn    0   0   sky130_fd_pr__nfet_01v8 w=6  l=2 ad=1.74 as=1.74 pd=12.58  ps=12.58  m=18
-xlp  mid  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58  ps=36.58  m=18
+xln  mid  vbn    0   0   sky130_fd_pr__nfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58   ps=8.58   m=18
+xlp  mid  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58  ps=24.58  m=18
 vit low dt 0
 xt1  dt   vbtail 0   0   sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58   ps=4.58
 xt2  low  vbtail 0   0   sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58   ps=4.58   m=15

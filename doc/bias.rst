@@ -63,10 +63,10 @@ The ports are listed below in netlist order.
 | trim4 to trim0 | input     | trim code, CMOS levels, through 1 kohm       |
 +----------------+-----------+----------------------------------------------+
 | vbn            | output    | 18 ring starving nfets (20/2 um) and 18      |
-|                |           | injection limiters (6/2 um)                  |
+|                |           | injection limiters (4/2 um)                  |
 +----------------+-----------+----------------------------------------------+
 | vbp            | output    | 18 ring starving pfets (60/2 um) and 18      |
-|                |           | injection limiters (18/2 um)                 |
+|                |           | injection limiters (12/2 um)                 |
 +----------------+-----------+----------------------------------------------+
 | vbtail         | output    | 16 combiner tail units (2/1 um)              |
 +----------------+-----------+----------------------------------------------+

@@ -45,8 +45,8 @@ The lower stack devices share one tail node. Two identical series switches
 connect it to the two segments of eight tail units. One switch gate is tied
 to vdd and the other is driven by high_range through two inverters, so the
 low range has exactly half of the tail current of the high range. Every tail
-unit is a separate W=2 L=1 instance and mirrors the W=2 L=1 diode on vbtail
-in kalo_bias.
+unit is a separate W=2 L=1 instance and mirrors the diode xtd on vbtail in
+kalo_bias (W=1 L=1, half a unit).
 
 The cascode gate is tied to vdd. It keeps the swing above vdd away from the
 steering devices and the stacks.

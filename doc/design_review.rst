@@ -191,7 +191,7 @@ findings keep the numbers of that review.
        -15 dBc at tt.
      - high
      - Symmetric limited injection in ``kalo_stage``: every node carries a
-       pull-down and a pull-up, each in series with a limiter at 0.3 of
+       pull-down and a pull-up, each in series with a limiter at 0.2 of
        the starving device, and only stage 0's are driven. Edges are taken
        on the 18 differential crossings.
      - Rows edge_spacing and spur (mismatch bench, 8 samples). Own rows on
@@ -338,6 +338,9 @@ findings keep the numbers of that review.
        within 0.32 us, but left a 0.70 degree floor, -28 dBc at the load
        and 0.65 degrees per 1 % of duty error.
      - high
-     - Adopted as the injection. The spur and floor work is recorded in
-       ``doc/failures``.
+     - Adopted as the injection, with the limiters at 0.2 of the stage
+       current, which halves the duty error, and regenerating buffers in
+       the combiner that take the spur off the injected stage's edge shape
+       (``doc/failures/ring-duty-error.rst``,
+       ``doc/failures/comb-spur-stage0.rst``).
      - Ring bench rows, spur and edge_spacing, duty rows.
