@@ -495,16 +495,31 @@ def straddle_best(conditions, bias=None):
     a, b, _ = np.polyfit(d[best - 1:best + 2], error[best - 1:best + 2], 2)
     d_best = float(-b / (2 * a)) if a > 0 else float(d[best])
 
-    low, high = nearest(d_best)
-    for code in (low, high):
+    def locks(code):
         check = Session(conditions, f"check{code}", code, locked=True, bias=bias)
-        if not acquire(check, earliest=EARLIEST_EDGE):
-            raise measure.MeasureError(f"code {code} does not lock")
-        figures = edge_figures(check, WINDOW_CYCLES)
+        figures = edge_figures(check, WINDOW_CYCLES) if acquire(check, earliest=EARLIEST_EDGE) else None
         check.close()
-        if not figures["locked"]:
-            raise measure.MeasureError(f"code {code} does not lock")
+        if figures is None or not figures["locked"]:
+            print(f"* code {code} does not lock")
+            return False
         print(f"* code {code}: edge error {figures['diff']:.3f} degrees")
+        return True
+
+    # In a coarse step one code of the straddling pair can fall outside the
+    # lock range. The pair then moves one code away from it, so that both
+    # recorded codes lock, and the record says it no longer straddles.
+    low, high = nearest(d_best)
+    low_locks, high_locks = locks(low), locks(high)
+    if not (low_locks and high_locks):
+        if low_locks == high_locks:
+            raise measure.MeasureError(f"neither code {low} nor {high} locks")
+        extra = high + 1 if high_locks else low - 1
+        if not 0 <= extra <= 31:
+            raise measure.MeasureError("the pair that locks lies outside the trim range")
+        low, high = (high, extra) if high_locks else (extra, low)
+        if not locks(extra):
+            raise measure.MeasureError("no adjacent pair around the best point locks")
+    print(f"straddles = {int(d_free(high) <= d_best <= d_free(low))}")
     return low, high, d_free(low), d_free(high), d_best
 
 
