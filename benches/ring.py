@@ -475,7 +475,7 @@ def straddle_best(conditions, bias=None):
         return low, high
 
     # best point: smallest differential edge error over locked reference steps
-    centre = nearest(1.0)[0]
+    centre = min(nearest(1.0), key=lambda code: abs(d_free(code) - 1.0))
     session = Session(conditions, f"best{centre}", centre, locked=True, bias=bias)
     if not acquire(session, earliest=EARLIEST_EDGE):
         raise measure.MeasureError(f"ring does not lock at code {centre}")
