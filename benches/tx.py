@@ -54,7 +54,22 @@ def ring_start(vdd):
     return ".ic " + " ".join(levels)
 
 
-def deck(conditions, first, second, high_range):
+def ip_devices(conditions):
+    netlist = open(conditions.netlist).read() + open(os.path.join(spice.ROOT, "circuits", "kalo_tx.spice")).read()
+    return stress.flatten(netlist, DUT)
+
+
+def saved_nets(devices):
+    """The measured nodes and every device terminal, which the stress check reads."""
+    nets = {"ref", "data", "out", "board_vdd"}
+    for device in devices:
+        nets.update((device.drain, device.gate, device.source, device.body))
+    nets.discard("0")
+    names = sorted(f"v({net})" for net in nets) + ["i(vsup)"]
+    return [".save " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]
+
+
+def deck(conditions, first, second, high_range, saves):
     vdd = conditions.vdd
     period = 1.0 / REF_HZ
     data = [0, (TOGGLES[0], 1), (TOGGLES[1], 0), (TOGGLES_LATE[0], 1), (TOGGLES_LATE[1], 0)]
@@ -78,6 +93,8 @@ def deck(conditions, first, second, high_range):
         lines.append(pin_source(pin, pin, [bit, (CODE_STEP, other)], vdd))
     lines += [
         "",
+        "* saving every vector of the run would take several GB",
+        *saves,
         ".option klu",
         ".control",
         "set num_threads=1",
@@ -89,12 +106,12 @@ def deck(conditions, first, second, high_range):
     return "\n".join(lines) + "\n"
 
 
-def simulate(conditions, first, second, high_range):
+def simulate(conditions, first, second, high_range, devices):
     folder = os.path.join(conditions.dir, "run")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tx.sp")
     with open(path, "w") as handle:
-        handle.write(deck(conditions, first, second, high_range))
+        handle.write(deck(conditions, first, second, high_range, saved_nets(devices)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_batch(path, os.path.join(folder, "ngspice.log"))
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -105,7 +122,8 @@ def main():
     conditions = spice.Signoff()
     high_range = int(conditions.param("high_range"))
     first, second = codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
-    folder, cpu_seconds = simulate(conditions, first, second, high_range)
+    devices = ip_devices(conditions)
+    folder, cpu_seconds = simulate(conditions, first, second, high_range, devices)
 
     raw = os.path.join(folder, "tx.raw")
     waves = rawfile.read(raw)
@@ -131,8 +149,6 @@ def main():
         time, out, data, edges, conditions.vdd, TOGGLES_LATE, STOP, ends=[TOGGLES_LATE[1], STOP])
 
     # stress over every device of the IP and the whole run
-    netlist = open(conditions.netlist).read() + open(os.path.join(spice.ROOT, "circuits", "kalo_tx.spice")).read()
-    devices = stress.flatten(netlist, DUT)
     vstress, device, pair = stress.vstress_max(waves, devices)
     os.remove(raw)
 
