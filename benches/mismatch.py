@@ -94,39 +94,50 @@ class Sample:
 
 
 def probe(sample, code):
-    """Step to a code, settle, and read the 45 MHz sideband and lock at rf."""
+    """Step to a code, settle, and read the 45 MHz sideband, lock and carrier count at rf."""
     if code != sample.code:
         sample.set_code(code)
         sample.advance(PROBE_SLEW)
     sample.advance(PROBE)
     waves, edges, start, stop = sample.window(PROBE)
+    time = waves["time"]
     out = rawfile.lookup(waves, "out")
-    slips = measure.slips(waves["time"], out, edges, start, stop)
-    sideband = measure.spur_dbc(waves["time"], out, edges, start, stop)
-    print(f"* probe code {code}: 45 MHz sideband {sideband:.2f} dBc, slips {slips}")
-    return sideband, slips
+    slips = measure.slips(time, out, edges, start, stop)
+    sideband = measure.spur_dbc(time, out, edges, start, stop)
+    rises, _ = measure.cycle_phase(time, out, edges, start, stop)
+    window = edges[(edges >= start) & (edges <= stop)]
+    cycles = rises[(rises >= window[0]) & (rises < window[-1])].size / (window.size - 1)
+    print(f"* probe code {code}: 45 MHz sideband {sideband:.2f} dBc, slips {slips}, "
+          f"{cycles:.3f} carrier cycles per reference cycle")
+    return sideband, slips, cycles
 
 
 def search(sample, recorded):
     """The code with the smallest 45 MHz sideband at rf, in at most four probes.
 
-    A code that slips ends the walk in its direction, so the search never
-    leaves the lock range.
-    """
+    Where the recorded code slips, the search first steps toward the lock
+    range, judged by whether the carrier runs fast or slow. A code that
+    slips ends a walk in its direction, so the search never leaves the lock
+    range once it is inside."""
     probed = {recorded: probe(sample, recorded)}
-    if probed[recorded][1]:
-        raise measure.MeasureError(f"the recorded code {recorded} does not lock")
+    start = recorded
+    if probed[start][1]:
+        toward = -1 if probed[start][2] > measure.CARRIER_ORDER else 1
+        while probed[start][1] and len(probed) < PROBES and 0 <= start + toward <= 31:
+            start += toward
+            probed[start] = probe(sample, start)
+        if probed[start][1]:
+            raise measure.MeasureError(f"no code from {recorded} to {start} locks")
     for direction in (+1, -1):
-        code = recorded
+        code = start
         while len(probed) < PROBES:
             code += direction
-            if not 0 <= code <= 31:
+            if not 0 <= code <= 31 or code in probed:
                 break
             probed[code] = probe(sample, code)
-            level, slips = probed[code]
-            if slips or level >= probed[code - direction][0]:
+            if probed[code][1] or probed[code][0] >= probed[code - direction][0]:
                 break
-    locked = {code: level for code, (level, slips) in probed.items() if slips == 0}
+    locked = {code: figures[0] for code, figures in probed.items() if figures[1] == 0}
     return min(locked, key=locked.get), len(probed)
 
 

@@ -98,65 +98,63 @@ some span against a geometric law, and with at least 10 fine steps of at
 most 0.6 % and no other step above 3.0 % the law cannot span more than
 about 1.97 : 1. The measured span is 1.80 to 1.82 : 1 (below).
 
-The measured law is listed below (bias_trim at each corner, schematic).
+The measured law is listed below (bias_trim in the clean-clone run of
+.ci/run, schematic).
 The fine steps are those into codes 9 to 19 and the outer steps the rest.
 
 +----------------------------------------+--------+---------+--------+
 | Figure                                 | tt     | ss_cold | ff_hot |
 +========================================+========+=========+========+
-| trim_span                              | 1.813  | 1.821   | 1.799  |
+| trim_span                              | 1.835  | 1.843   | 1.822  |
 +----------------------------------------+--------+---------+--------+
-| trim_step_mid_pct                      | 0.580  | 0.580   | 0.574  |
+| trim_step_mid_pct                      | 0.592  | 0.591   | 0.587  |
 +----------------------------------------+--------+---------+--------+
-| trim_step_outer_pct                    | 2.98   | 3.00    | 2.95   |
+| trim_step_outer_pct                    | 3.04   | 3.06    | 3.01   |
 +----------------------------------------+--------+---------+--------+
 | trim_reversals                         | 0      | 0       | 0      |
 +----------------------------------------+--------+---------+--------+
-| fine region, codes 8 to 19, below and  | 3.05,  | 3.06,   | 3.01,  |
-| above its centre (%)                   | 3.14   | 3.15    | 3.10   |
+| fine region, codes 8 to 19, below and  | 3.11,  | 3.12,   | 3.07,  |
+| above its centre (%)                   | 3.21   | 3.22    | 3.17   |
 +----------------------------------------+--------+---------+--------+
-| centre of the fine region (uA)         | 105.03 | 89.11   | 125.29 |
+| centre of the fine region (uA)         | 61.06  | 51.65   | 73.12  |
 +----------------------------------------+--------+---------+--------+
-| nfet replica at code 16 (uA)           | 106.56 | 90.42   | 127.08 |
+| nfet replica at code 16 (uA)           | 61.96  | 52.42   | 74.19  |
 +----------------------------------------+--------+---------+--------+
-| pfet replica at code 16 (uA)           | 103.31 | 86.84   | 121.87 |
+| pfet replica at code 16 (uA)           | 58.29  | 49.67   | 69.34  |
 +----------------------------------------+--------+---------+--------+
-| tail unit current at code 16 (uA)      | 12.60  | 12.11   | 12.85  |
+| tail unit current at code 16 (uA)      | 10.19  | 9.90    | 10.53  |
 +----------------------------------------+--------+---------+--------+
-| trim_settle_ns (both replicas to 0.1 %)| 470    | 461     | 473    |
+| trim_settle_ns (both replicas to 0.1 %)| 345    | 346     | 343    |
 +----------------------------------------+--------+---------+--------+
-| bias_power_uw at code 16               | 150.5  | 115.2   | 197.2  |
+| bias_power_uw at code 16               | 148.2  | 114.4   | 194.3  |
 +----------------------------------------+--------+---------+--------+
 
-4. Needed starving current
-==========================
+4. Codes at the corners
+=======================
 
-The ring needs roughly the same starving current at a corner whatever the
-bias, so the needs were taken from the first cut of kalo_bias (git HEAD
-before this netlist, 292 devices). benches/bias_trim.sp as it stood then
-was run on that netlist at each corner, and its nfet replica current iun
-was read at the codes where the first cut's ring reached 45 MHz with the
-combiner load (runs/trim_sweep.md): between codes 25 and 26 at tt and 15
-and 16 at ff_hot, and at ss_cold code 31 (40.74 MHz) scaled by 45/40.74.
-The geometric mean of the two codes is used. Each need is raised by 1.5 %
-for the load of the injection limiters (about 2.4 %) and a trim aimed
-about 1 % slow.
+The output mirrors (xnd, xnp, xpd and xpt) set where the ring's need falls
+in the law. They were scaled so that the typical best point of the locked
+ring, with the buffered combiner as its load, lies in the middle of the
+fine region, and so that a tail unit carries about 10.7 uA there. The
+recorded sweep (runs/trim_sweep.md, schematic) places the pairs as listed
+below.
 
-+---------+-----------------------------+-------------+-----------------+
-| Corner  | First cut, iun (uA)         | Need (uA)   | New codes       |
-+=========+=============================+=============+=================+
-| tt      | 101.35, 104.31 (25, 26)     | 104.36      | 12 to 13 (fine) |
-+---------+-----------------------------+-------------+-----------------+
-| ss_cold | 105.15 (31) x 45/40.74      | 117.88      | 28 to 29        |
-+---------+-----------------------------+-------------+-----------------+
-| ff_hot  | 104.19, 104.82 (15, 16)     | 106.07      | 2 to 3          |
-+---------+-----------------------------+-------------+-----------------+
++---------------------------+-----------+----------------------------------+
+| Condition                 | Codes     | Region                           |
++===========================+===========+==================================+
+| tt                        | 12 and 13 | fine, 0.6 % steps                |
++---------------------------+-----------+----------------------------------+
+| ss_cold                   | 26 and 27 | upper coarse, about 2 % step     |
++---------------------------+-----------+----------------------------------+
+| ff_hot                    | 5 and 6   | lower coarse, about 2.7 % step   |
++---------------------------+-----------+----------------------------------+
+| ss, 1.98 V, -20 C         | 24 and 25 | upper coarse                     |
++---------------------------+-----------+----------------------------------+
+| ss, 1.62 V, -20 C, res low| 5 and 6   | lower coarse                     |
++---------------------------+-----------+----------------------------------+
 
-With the present law (bias_trim, schematic) the tt need lies 0.3 % below
-the centre of the fine region. The ss_cold need lies 7.2 % below code 31
-and the ff_hot need 7.9 % above code 0, so every corner has more than 3 %
-to spare at both ends. The range spans 0.847 (ss_cold) to 1.193 (ff_hot)
-times the tt current at a fixed code.
+At fast process, 85 C and 1.62 V the ring needs less current than code 0
+gives, so the law does not reach that crossing.
 
 5. Start-up and settling
 ========================
@@ -171,7 +169,7 @@ current 10 us after the ramp, counted from the start of the ramp.
 +=================================+========+=========+========+
 | iref_ua, 100 ns ramp            | 2.20   | 1.68    | 3.00   |
 +---------------------------------+--------+---------+--------+
-| settle_ns, 100 ns ramp          | 1932   | 1841    | 1896   |
+| settle_ns, 100 ns ramp          | 1865   | 1791    | 1823   |
 +---------------------------------+--------+---------+--------+
 
 The core settles within about 1 us. The DAC gate line ps and the two
@@ -198,14 +196,14 @@ switching from its current before the switching, in percent. The swing at
 +-------------------------------+--------+---------+--------+
 | Figure                        | tt     | ss_cold | ff_hot |
 +===============================+========+=========+========+
-| nfet replica mean shift (%)   | 0.044  | 0.030   | 0.047  |
+| nfet replica mean shift (%)   | 0.062  | 0.039   | 0.046  |
 +-------------------------------+--------+---------+--------+
-| pfet replica mean shift (%)   | 0.126  | 0.080   | 0.132  |
+| pfet replica mean shift (%)   | 0.182  | 0.114   | 0.127  |
 +-------------------------------+--------+---------+--------+
 
 With 400 um2 of MOS capacitor on both lines the pfet shift read 0.09 % at
 tt, but the capacitor on vbn slowed a code step past 0.5 us, so the vbn
-capacitor was removed. The vbp line misses 0.1 % at tt and ff_hot.
+capacitor was removed. The vbp line misses 0.1 % at every corner.
 
 7. Matching
 ===========
@@ -246,12 +244,12 @@ inversion (longer devices) to meet the budget.
 
 The open points are listed below.
 
-- Power is 150 uW at tt and 197 uW at ff_hot, against about 60 uW, because
+- Power is 148 uW at tt and 194 uW at ff_hot, against about 60 uW, because
   the DAC and vbp branch currents were raised for settling.
-- The replicas settle in 1.8 to 1.9 us after the ramp, against 1 us
+- The replicas settle in 1.79 to 1.87 us after the ramp, against 1 us
   (doc/failures/bias-output-settling.rst).
-- The pfet replica's mean shifts by 0.13 % under the ripple stimulus at tt
-  and ff_hot, against 0.1 %.
+- The pfet replica's mean shifts by 0.11 to 0.18 % under the ripple
+  stimulus, against 0.1 %.
 - The mismatch estimate is 1.8 % against 1 % (section 7).
-- The span is 1.80 to 1.82 : 1 against 2 : 1. No law with the required
+- The span is 1.82 to 1.84 : 1 against 2 : 1. No law with the required
   fine and outer steps can exceed about 1.97 : 1 (section 3).

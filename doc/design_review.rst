@@ -134,40 +134,49 @@ Each is kept below with what the design does about it.
      - Covered by
    * - 1
      - Outer trim steps of up to 3.6 % can leave a detuning of 1.8 % at
-       ss_cold or ff_hot, which by the 90 d rule is 1.62 degrees of edge
-       error before any mismatch.
+       ss_cold or ff_hot, which at about 0.8 degrees per 1 % is over the
+       edge row before any mismatch.
      - open
-     - The rule holds for a chip at those corners even though signoff
-       runs the mismatch samples at tt only. The bias keeps the plan's
-       segmented law (0.8 % middle steps, 3.6 % outer steps). The stricter
-       rule, a needed range of at most 1.28:1 with steps of at most 0.8 %
-       for all 32 codes, needs a bias whose spread is narrowed to fit.
-     - signoff/pending key edge_spacing_corners.
+     - The outer steps are now at most 3 %, but the recorded pairs at
+       ss_cold and ff_hot still lie in them, and at ff_hot code 6 sits
+       2.7 % from the best point with 2.7 degrees of edge error. The
+       mismatch samples run at tt only. Holding the row there needs a
+       narrower spread over the corners, so that the fine steps reach
+       them.
+     - signoff/pending key edge_spacing_corners; runs/trim_sweep.md.
    * - 2
      - A mismatch sample trimmed from internal stage delays gets a code
        that no user could find from the pins.
      - fixed
      - The mismatch bench chooses each sample's code from the pins only:
-       it walks from the recorded code to the code with the smallest
-       sideband 90 MHz from the carrier at the load. The detuning from
-       the internal nodes is printed for information and chooses nothing.
-     - ``benches/mismatch.py`` (figures code, code_steps, sideband90_dbc).
+       from the recorded code it keeps the code with the smallest 45 MHz
+       sideband at rf, in at most four probes, and stops a walk at a code
+       that slips. The detuning from the internal nodes is printed for
+       information and chooses nothing. The README gives the same
+       procedure to the user.
+     - ``benches/mismatch.py`` (figures code, code_steps, probes), rows
+       edge_spacing and spur with 8 samples.
    * - 3
      - Each data value uses its own leg of nine stacks, so a spur measured
        with data static on one leg says nothing of the other.
      - fixed
-     - Each sample is measured with data at 0, then data is toggled, the
-       output settles for 0.2 us, and it is measured again. The worse
-       spur and edge error are reported.
-     - ``benches/mismatch.py`` (figures spur_data0_dbc, spur_data1_dbc).
+     - Each mismatch sample is measured with data at 0, then data is
+       toggled, the output settles for 0.2 us, and it is measured again.
+       The worse spur and edge error are reported. The tx bench does the
+       same for output power, spur and supply power.
+     - ``benches/mismatch.py`` (spur_data0_dbc, spur_data1_dbc) and
+       ``benches/tx.py`` (pout_data0_dbm, pout_data1_dbm).
    * - 4
      - The reference duty cycle has no tolerance, yet a 52 % clock shifts
        alternate injection edges by 222 ps.
      - open
-     - The injection drivers' own skew is held by an own row (inject_skew,
-       at most 12 ps at each corner). No duty-cycle range for ref has been
-       set or simulated yet.
-     - signoff/pending key ref_duty_cycle.
+     - The ring bench runs 49 % and 51 % duty at tt under own rows of
+       1 degree. With the limiters at 0.2 of the stage current they hold;
+       at 0.3 they missed (doc/failures/ring-duty-error.rst). The range of
+       45 to 55 % needs a duty-cycle corrector in kalo_inject, and the
+       mismatch bench has not run at the duty limits.
+     - Own rows duty49 and duty51 on the ring bench; signoff/pending key
+       ref_duty_cycle.
 
 3. Review of the first cut
 ==========================

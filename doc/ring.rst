@@ -131,21 +131,36 @@ of trim/sweep.toml and writes trim/codes.csv.
 5. Results
 ==========
 
-The figures of this section will be replaced by those of the sign-off run
-of the ring bench at tt, once trim/codes.csv has been recorded again with
-the 0.2 limiters. The figures of the earlier 0.3 limiters, which missed
-the duty rows, are kept in doc/failures/ring-duty-error.rst.
+The figures below come from the ring bench in the clean-clone run of
+.ci/run on the schematic, at the recorded codes (trim/codes.csv), with the
+limiters at 0.2 of the stage current. The first code is the one nearer the
+best point.
+
+=============================================== ========== ========== ========== =============
+Figure                                          tt         ss_cold    ff_hot     Limit
+=============================================== ========== ========== ========== =============
+codes (first, other)                            13, 12     27, 26     5, 6
+d_free of the codes (%)                         -0.06,     -0.77,     -0.02,
+                                                +0.43      +1.30      -2.68
+lock range in d_free (%)                        -4.56 to   -3.27 to   -5.68 to
+                                                +2.43      +2.80      +1.98
+lock_margin_pct                                 2.0        1.5        2.0        at least 1.0
+edge error at the first code (degrees)          0.35       1.09       0.50
+edge error at the other code (degrees)          0.51       1.11       2.68
+single-ended error at the first code (degrees)  2.61       4.31       1.86
+edge error at 49 and 51 % duty (degrees)        0.60, 0.65 1.75, 1.90 1.01, 0.99 at most 1.0 at tt
+edge slope above, below (degrees per 1 %)       0.63, 0.60 0.60, 1.42 0.60, 0.55
+start_phase_ns                                  402        358        313        at most 500
+=============================================== ========== ========== ========== =============
 
 6. Open items
 =============
 
-With the 0.2 limiters the duty rows pass at tt (doc/failures/ring-duty-error.rst),
-but a duty range of 45 to 55 % needs a duty-cycle corrector in
-kalo_inject. The floor of the injected stage at the best point is over
-the 0.3 degree budget of the edge row. The weaker injection also locks
-more slowly from the worst phase, and this has been run at tt only.
-
-The bench took 22.5 CPU minutes at tt, at codes 13 and 12 with the 0.2
-limiters, against about 5. Most of it goes to the two lock-range walks,
-the 50 ps locked run at the first code and the supply ramp, which now
-settles, so the bench needs further shortening before it goes into CI.
+A duty range of 45 to 55 % needs a duty-cycle corrector in kalo_inject,
+and at ss_cold the duty points read 1.75 and 1.90 degrees. The floor of
+the injected stage at the best point (0.35 degrees at tt) is just over the
+0.3 degree budget of the edge row. At ff_hot the other code sits 2.7 %
+from the best point, in a coarse step of the trim law, and reads 2.68
+degrees. The bench costs about 20 CPU minutes for each corner against
+about 5, most of it in the two lock-range walks, the 50 ps locked run at
+the first code and the supply-ramp start.

@@ -13,7 +13,8 @@ schematic, with the injection limiters at 0.2 of the stage current. The
 table lists the record in `trim/codes.csv`: `make trim` wrote every row but
 ff_hot, and `python3 trim/record.py ff_hot` wrote ff_hot after the base
 code of the best-point search was changed from the code just above +1 %
-to the code nearest it (the code above, +2.87 %, did not lock).
+to the code nearest it, because the code above (code 4, +2.87 %) did not
+lock. Every recorded pair straddles its best point.
 
 | Condition | Codes | d_free of the codes | Best point | Edge error at the codes |
 |---|---|---|---|---|
