@@ -35,3 +35,14 @@ sideband as before. A user can make the same count with a frequency
 counter on rf. Run on sample 8 with the header and netlist of the failed
 run, the search stepped from code 13 to code 14, which locked with a
 sideband of -33.0 dBc (benches/mismatch.py, schematic).
+
+4. Remaining miss
+=================
+
+The search still chooses by the 45 MHz sideband alone. With the buffered
+combiner the sideband stays near -40 dBc over a wide band of detuning, so
+it no longer points at the best code: sample 7 ended 1.56 % detuned with
+1.78 degrees of edge error, and sample 8 1.48 % detuned with 2.08 degrees,
+against the 1 degree row. A pin figure that follows the detuning, such as
+the carrier's phase swing within a reference cycle or the 90 MHz sideband,
+is the next candidate for the search.
