@@ -47,6 +47,11 @@ stack sees the same gate waveform. In the same lock run, with the ring
 current set again for the lighter node load (59.5 uA), the sideband fell to
 -49.5 dBc with data 0 and -49.4 dBc with data 1, at -12.5 dBm.
 
+In the clean-clone run of .ci/run the tx bench read -53.1 dBc at tt,
+-42.8 dBc at ss_cold and -51.8 dBc at ff_hot in the high range (worse data
+value), and the eight mismatch samples at tt read -47.9 to -33.4 dBc
+(schematic).
+
 A first attempt used long-channel buffer inputs (L of 2 um, about 7.4 um2
 of gate on each node, so that the ring kept its load and its starving
 current near 93 uA) followed by a second inverter. The buffer then took 20 to

@@ -12,9 +12,10 @@ Whole-IP transient over its CPU budget
 
 A whole-IP transient is budgeted at 1 CPU minute for each simulated
 microsecond. The tx bench prints the figure it reached as cpu_min_per_us,
-and the sign-off run's values are given in the README. They are three to
-four times the budget, so the tx and mismatch benches together take about
-four CPU hours in CI instead of about one.
+which read 4.5 to 5.2 in the clean-clone run of .ci/run, four to five times
+the budget, and a mismatch sample of 3.6 to 4.2 us took 16.8 to 22.0 CPU
+minutes. The tx and mismatch benches together take about five CPU hours
+in CI instead of about one.
 
 2. Cause
 ========
@@ -28,7 +29,8 @@ flips), so a coarser step outside them would save little.
 
 The IP flattens to 450 devices (make build). kalo_bias (114) is static for most of the
 run but is still evaluated at every iteration. The buffers that took the
-45 MHz spur from -28 to below -40 dBc (comb-spur-stage0.rst) added 72
+45 MHz spur from -28 dBc to -43 dBc or below in the tx bench
+(comb-spur-stage0.rst) added 72
 devices to kalo_combiner, and every ring node carries its injection pair
 and limiters so that the loading stays even.
 

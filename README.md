@@ -3,115 +3,164 @@
 kalo-edge is a 405 MHz BPSK transmitter IP for the MICS band on SKY130. A
 45 MHz reference injection-locks a nine-stage pseudo-differential
 current-starved ring through even-loading one-stage injection: every ring
-node carries an identical injection device and only stage 0's pair is
-driven. An edge combiner ANDs adjacent ring outputs into nine pulses per
-reference cycle, which gives a 405 MHz square-wave current into an off-chip
-220 nH tank, and steers that current between two legs on the data bit to
-flip the carrier by 180 degrees. A constant-gm bias with a segmented 5-bit
-trim sets the ring's starving current and the output tail.
+node carries an identical limited pull-down and pull-up, and only stage 0's
+are driven, so both outputs of stage 0 are corrected on both half cycles.
+An edge combiner buffers each ring stage with a regenerating latch, ANDs
+adjacent buffered phases into nine pulses per reference cycle, which gives a
+405 MHz square-wave current into an off-chip 220 nH tank, and steers that
+current between two legs on the data bit to flip the carrier by 180
+degrees. A constant-gm bias with a segmented 5-bit trim sets the ring's
+starving current and the output tail.
 
 ```
-ref ──> kalo_inject ──> inj_p, inj_n ──> kalo_ring (9 stages, 18 injection devices, one pair driven)
+ref ──> kalo_inject ──> inj_p, inj_n ──> kalo_ring (9 stages, a limited pull-down and pull-up on each of 18 nodes, stage 0 driven)
                                              │ p0..p8, n0..n8
 trim[4:0] ──> kalo_bias ── vbn, vbp ────────>┘
-                  └─────── vbtail ──> kalo_combiner <── data, high_range
+                  └─────── vbtail ──> kalo_combiner (9 edge buffers, 2 x 9 AND stacks) <── data, high_range
                                              │ rf (open drain, cascoded)
                      board model: package, pad, 220 nH (Q 30), C1, C2, 50 ohm
 ```
 
-## 1. Results
+## 1. Ports
 
-The figures below come from `signoff sim` runs of the benches named in the
-first column, on the schematic, before the sign-off run of this revision.
-No whole-IP figure with the transistor bias exists yet (section 5).
+The top cell kalo_tx has the ports below.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
+| ref | input | 45 MHz reference, CMOS levels, 50 % duty (see section 2 for 49 % and 51 %) |
+| data | input | BPSK bit, 0 and 1 give carrier phases 180 degrees apart |
+| high_range | input | 1 selects the high range, 0 the low range with half the tail current |
+| trim4 to trim0 | input | starving current code, from trim/codes.csv or the search from the pins below |
+| rf | output | open drain, cascoded, to the off-chip coil and match |
+
+A user finds the trim code from the pins: starting at the recorded code,
+the code with the smallest 45 MHz sideband at rf is kept, probing at most
+four codes and never a code whose carrier slips against nine times the
+reference. The mismatch bench uses the same procedure.
+
+## 2. Results
+
+The figures below come from the sign-off run of commit 5d3e7b9 (`bash
+.ci/run` on a clean clone with an empty HOME, about 4,300 s of wall time on
+8 cores, of which 4,095 s in the spec group and 188 s for the two planted
+faults, both caught). Every figure is schematic: the drawn core does not
+exist yet, so none is extracted, and the model is not built.
+
+That run ended SIGNOFF FAIL. Two of its benches gave no value: the tx bench
+at ff_hot in the low range was killed for memory
+(doc/failures/tx-memory.rst), and mismatch sample 8 stopped at a recorded
+code that slipped (doc/failures/mismatch-recorded-code.rst). Both benches
+were then mended, with the circuits unchanged, and those two figures come
+from single reruns: `signoff sim signoff/kalo_tx.toml tx --corner ff_hot
+--at high_range=0`, and the mismatch bench on sample 8's header and
+netlist from that run. The edge_spacing row, unmet, was then added to
+`signoff/pending`. The full CI run of the mended revision was not made
+before this revision was committed.
+
+The table below gives the worst figure of each row at each corner, high
+range unless the row says otherwise. Rows marked own are the project's own
+rows.
+
+| Row (bench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| bias core current after a 100 ns and a 1 ms ramp (bias_start) | 1.84 uA | 1.36 uA | 2.54 uA | at least 1.0 uA |
-| trim span (bias_trim) | 1.77:1 | 1.77:1 | 1.77:1 | at least 2:1 (own row, unmet) |
-| largest middle-segment step (bias_trim) | 0.69 % | 0.74 % | 0.69 % | at most 0.8 % (own row) |
-| largest outer-segment step (bias_trim) | 3.49 % | 3.46 % | 3.51 % | at most 3.6 % (own row) |
-| vbn and vbp settling after a code step (bias_trim) | 337 ns | 303 ns | 374 ns | at most 500 ns (own row) |
-| kalo_bias supply power (bias_trim) | 93 uW | 72 uW | 123 uW | |
-| injection driver skew (inject) | 1.6 ps | 11.2 ps | 8.7 ps | at most 12 ps (own row) |
-| free-running codes that straddle 45 MHz (make trim) | 25 and 26 | none, code 31 gives 40.7 MHz | 15 and 16 | |
-| free-running frequency at the recorded pair (ring, sign-off run) | 44.71 and 44.14 MHz, no straddle | no code | 44.73 and 45.56 MHz | straddle (own row, unmet) |
-| output power, high range, from a scratch combiner bench with ideal bias currents | -12.5 dBm | -13.3 dBm | -12.2 dBm | at least -14 dBm |
-| output power, low range, same scratch bench | -17.4 dBm | -16.5 dBm | -17.2 dBm | at least -20 dBm |
+| function_tt, function: correct flips of two toggles at each code of the pair (tx) | 2, low range 2 | 2, low range 2 | 2, low range 2 | at least 2 |
+| lock: slips over 2 us at both codes (tx) | 0, low range 0 | 0, low range 0 | 0, low range 0 | 0 |
+| flip_settle (tx) | 15.4 ns, low range 11.8 ns | 8.4 ns, low range 12.2 ns | 23.9 ns, low range 17.2 ns | at most 50 ns |
+| pout_high (tx) | -12.21 dBm | -12.33 dBm | -11.94 dBm | at least -14 dBm |
+| pout_low (tx, low range) | -16.17 dBm | -16.37 dBm | -15.88 dBm | at least -20 dBm |
+| power_high (tx) | 0.807 mW | 0.628 mW | 1.183 mW | at most 0.9 mW at tt |
+| power_low_stretch (tx, low range) | 0.701 mW | 0.541 mW | | at most 0.35 mW at tt, stretch |
+| spur at the load, worse data value (tx) | -53.1 dBc | -42.8 dBc | -51.8 dBc | |
+| edge_spacing, 8 mismatch samples (mismatch) | 0.33 to 2.08 degrees, 6 samples within 0.78 | | | at most 1.0 degree |
+| spur, 8 mismatch samples (mismatch) | -47.9 to -33.4 dBc | | | at most -30 dBc (stretch -36) |
+| stress, own (tx) | 2.04 V, low range 1.96 V | 2.13 V, low range 1.76 V | 2.18 V, low range 2.18 V | at most 1.98 V |
+| bias_startup (bias_start, 100 ns and 1 ms ramps) | 2.20 uA | 1.68 uA | 3.00 uA | at least 1.0 uA |
+| bias_settle, own (bias_start) | 1865 ns | 1791 ns | 1823 ns | at most 1000 ns |
+| vbias_ripple, own (bias_start) | 0.18 % | 0.11 % | 0.13 % | at most 0.1 % |
+| lock range in free-running detuning (ring) | -4.56 to +2.43 % | -3.27 to +2.80 % | -5.68 to +1.98 % | |
+| lock_margin, own (ring) | 2.0 % | 1.5 % | 2.0 % | at least 1.0 % |
+| edge error at the first code, 50 % duty (ring) | 0.35 degrees | 1.09 degrees | 0.50 degrees | |
+| duty49, duty51, own (ring) | 0.60, 0.65 degrees | | | at most 1.0 degree at tt |
+| start_phase, own (ring) | 402 ns | 358 ns | 313 ns | at most 500 ns |
+| trim_settle, own (bias_trim) | 345 ns | 346 ns | 343 ns | at most 500 ns |
+| trim_step_middle, trim_step_outer, own (bias_trim) | 0.59, 3.04 % | 0.59, 3.06 % | 0.59, 3.01 % | at most 0.8 and 3.6 % |
+| trim_span, own (bias_trim) | 1.84 : 1 | 1.84 : 1 | 1.82 : 1 | at least 2 : 1 |
+| inject_skew, own (inject) | 1.6 ps | 11.2 ps | 8.6 ps | at most 12 ps |
+| model_pout | not built | | | within 1 dB |
 
-The last two rows come from the combiner's scratch lock bench (ring, kalo_inject,
-kalo_combiner and the board model, with the ring biased by ideal currents and
-trimmed to 45 MHz by hand), described in doc/combiner.rst. They are not
-sign-off figures.
+The recorded codes are 12 and 13 at tt, 26 and 27 at ss_cold and 5 and 6
+at ff_hot (trim/codes.csv, runs/trim_sweep.md).
 
-## 2. Getting started
+The whole-IP transients cost 4.5 to 5.2 CPU minutes for each simulated
+microsecond (tx bench, cpu_min_per_us), four to five times the budget of
+1 (doc/failures/whole-ip-cpu.rst), and a mismatch sample 16.8 to 22.0 CPU
+minutes.
+
+## 3. Getting started
 
 Two commands set everything up. The first runs the whole transmitter at the
-typical corner in the high range (one tx bench run of 12.2 us, which with the
-first-cut bias takes over an hour of one core), the second passes the tests
-and signs off every configuration:
+typical corner in the high range (one tx bench run of 6.4 us), the second
+passes the tests and signs off every configuration:
 
     make tx
     make test
 
 `make test` flattens the top level, runs the measurement tests, then
 `signoff run` whole on each configuration in `signoff/`, prints
-`signoff/pending`, and fails on SIGNOFF FAIL or ERROR. `bash .ci/run` installs
-what the checks use and calls `make test`. The whole-IP benches (tx and
-mismatch) live in `benches/whole_ip.toml` and run only from `make tx` and
-`make mismatch`, because they do not fit in CI yet. Other targets run one bench at one corner (`make ring
-CORNER=ss_cold`, `make mismatch`, `make bias_start`, `make bias_trim`) or
-record the trim sweep (`make trim`, which writes `trim/codes.csv`).
+`signoff/pending`, and fails on SIGNOFF FAIL or ERROR. `bash .ci/run`
+installs what the checks use and calls `make test`. Other targets run one
+bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
+`make ring`, `make bias_start`, `make bias_trim`, `make inject`) or record
+the trim sweep over the corners and crossings (`make trim`, which writes
+`trim/codes.csv`, about 15 minutes on 8 cores).
 
-A clean clone passed `bash .ci/run` (SIGNOFF OPEN, both planted faults
-caught) in 940 s of wall time on 8 cores. The whole-IP benches are not part
-of that time.
-
-## 3. Tools
+## 4. Tools
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11
-with numpy and pytest, and `signoff`, the sign-off tool installed on the
-machine. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
-SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+with numpy and pytest, GNU make and patch, and `signoff`, the sign-off tool
+installed on the machine. Only the last line of `signoff run`, SIGNOFF PASS,
+is a sign-off. SIGNOFF OPEN means that every failure is listed in
+`signoff/pending`.
 
-## 4. Contents
+## 5. Contents
 
 This table lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one block a file: kalo_bias, kalo_stage, kalo_ring, kalo_inject, kalo_combiner, and the top level kalo_tx |
+| circuits/ | one block a file: kalo_bias, kalo_stage, kalo_ring, kalo_inject, kalo_combiner, and the top level kalo_tx with its supply decoupling |
 | benches/ | ngspice decks and command benches (tx, mismatch, ring, bias_start, bias_trim, inject) and the board model |
-| kalo/ | the waveform measurement (numpy) and the bench helpers |
+| kalo/ | the waveform measurement (numpy), the recorded codes and the bench helpers |
 | trim/ | the recorded trim sweep, its conditions and its generator |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | measurement tests and the planted faults |
+| tests/ | measurement tests, their cases and the planted faults |
 | doc/ | block descriptions, the design review and one note per design failure |
 | runs/ | records of runs that are too long for CI |
 
-## 5. Status
+## 6. Status
 
-This is the first cut of the whole circuit, on the schematic. Every block is
-transistors, and the whole IP locks and flips phase at the typical corner.
-Nothing is drawn yet, and no block has been tuned past a first cut. What is
-not met, or not built, is listed with its reason in `signoff/pending`, which
-`make test` prints after the sign-off. The largest misses are listed below.
+Every block is transistors on the schematic, and the whole transmitter
+locks and flips phase at tt, ss_cold and ff_hot in both ranges (tx bench,
+rows function_tt and function; ff_hot in the low range from its rerun,
+section 2). Nothing is drawn yet, the
+real-number model and the datasheet are not built, and every figure above
+is schematic. What is not met, or not built, is listed with its reason in
+`signoff/pending`, which `make test` prints after the sign-off. The largest
+misses are listed below.
 
-- The trim range of kalo_bias does not reach 45 MHz at ss_cold: with the
-  combiner's load the ring runs at 40.7 MHz at the highest code, so the tx
-  bench has no recorded code there and every tx row is unmet at ss_cold.
-- The vdd/2 crossings of each rail alternate by about 6 degrees, and the
-  injected stage turns the reference's 50 % duty cycle into a half-cycle
-  difference of several degrees (doc/failures/ring-edge-asymmetry.rst). The
-  edge spacing, the 45 MHz spur and the flip settling read far outside
-  their limits.
-- kalo_bias takes up to 6 us from the supply ramp to settle, so the tx,
-  mismatch and ring benches open their windows 7 us after the ramp rather
-  than 1 us. With the transistor bias a whole-IP transient took about
-  8 CPU minutes for each microsecond (a 1.2 us run of the tx deck at tt took
-  9.8 minutes of one core, 27,800 time points), four times the budget of 2,
-  so the tx and mismatch benches are not in CI and every row that reads them
-  stands in `signoff/pending`. With a stand-in bias of ideal currents the same
-  deck ran at 2.0 CPU minutes per microsecond.
-- The trim law spans 1.77:1 against 2:1, and the real-number model, the
-  drawn core and the datasheet are not built.
+- Mismatch samples 7 and 8 at tt read 1.78 and 2.08 degrees of edge
+  error: the search from the pins kept the code with the smallest 45 MHz
+  sideband, which left the ring about 1.5 % detuned. With the buffered
+  combiner the sideband hardly moves with detuning, so it no longer tells
+  the best code (doc/failures/mismatch-recorded-code.rst).
+- The output cascode sees 2.04 to 2.18 V from drain to source in the high
+  range, against 1.98 V (own row stress).
+- At ss_cold and ff_hot the recorded pairs lie in coarse trim steps, so one
+  code of each sits up to 2.7 % from the best point, and two crossings of
+  the specification's ranges have no code at all (runs/trim_sweep.md).
+- kalo_bias takes 1.8 to 1.9 us to settle after a supply ramp against 1 us,
+  and its supply power is 148 uW at tt against a budget of 60 uW
+  (doc/bias.rst).
+- A whole-IP transient costs 4.5 to 5.2 CPU minutes for each simulated
+  microsecond against a budget of 1 (doc/failures/whole-ip-cpu.rst).
