@@ -176,24 +176,20 @@ rf pin                                            xcas drain and the 20 fF wire 
 8. Open items
 =============
 
-The lighter ring load moves the trimmed starving current at every corner
-well below the range that kalo_bias was planned for. The trim law, the
-recorded codes (trim/codes.csv) and the tail ratio must be set again with
-this load, or the buffer input must be enlarged until the ring keeps its
-former operating point. A larger input must keep the buffer fast against
-the stage delay (section 4).
+The lighter ring load moved the trimmed starving current at tt from about
+105 uA to about 61 uA. The output mirrors of kalo_bias were scaled for it,
+and the trim law and recorded codes were set again (doc/bias.rst,
+runs/trim_sweep.md). The tail unit carries about 10.2 uA at tt.
 
-The buffers draw their supply from vdd on every ring edge. The combiner and
-coil are expected to exceed the 220 uW of the power budget (kalo-edge
-architecture, section 5) at tt in the high range, against a lower ring
-current. The tx bench gives both.
+The buffers draw their supply from vdd on every ring edge. In the
+clean-clone run of .ci/run the whole IP drew 0.807 mW at tt in the high
+range (tx bench, schematic), under the 0.9 mW row, although the combiner
+and coil are expected to exceed their own 220 uW budget.
 
-At ff_hot the ring nodes rise up to about 80 mV above vdd during their edges
-(doc/failures/comb-ring-overshoot.rst), which now reaches the buffer input
-gates instead of the stack gates.
+The output cascode sees 2.04 to 2.18 V from drain to source in the high
+range, and at ff_hot the ring overshoot reaches the injection driver gates
+(own row stress, tx bench).
 
 The tail units couple the tail-node swing into vbtail, and the combiner has
-no decoupling on that node. No run has used kalo_bias with the combiner yet.
-
-Mismatch runs, runs at the crossings of the corner ranges and runs at a
-second trim code were not made with the buffered combiner.
+no decoupling on that node. Runs at the crossings of the corner ranges
+were not made with the buffered combiner.
