@@ -28,7 +28,7 @@ The top cell kalo_tx has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| ref | input | 45 MHz reference, CMOS levels, 50 % duty (see section 2 for 49 % and 51 %) |
+| ref | input | 45 MHz reference, CMOS levels, duty cycle 49 to 51 % (edge error at most 1 degree at tt, ring bench rows duty49 and duty51) |
 | data | input | BPSK bit, 0 and 1 give carrier phases 180 degrees apart |
 | high_range | input | 1 selects the high range, 0 the low range with half the tail current |
 | trim4 to trim0 | input | starving current code, from trim/codes.csv or the search from the pins below |
