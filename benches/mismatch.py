@@ -32,18 +32,13 @@ VECTORS = ["v(ref)", "v(data)", "v(out)"] + [f"v(xdut.{node})" for node in RING_
 def deck(conditions, code):
     vdd = conditions.vdd
     period = 1.0 / REF_HZ
-    start = []
-    for k in range(9):
-        high = k % 2 == 0
-        start.append(f"v(xdut.p{k})={vdd if high else 0.0:.3f}")
-        start.append(f"v(xdut.n{k})={0.0 if high else vdd:.3f}")
     lines = [
         "* kalo_tx mismatch sample, high range",
         conditions.includes(),
         f"vsup board_vdd 0 dc {vdd}",
         "xboard board_vdd 0 vdd_die vss_die rf_die out kalo_board",
         "xdut vdd_die vss_die ref data high_range " + " ".join(pins.TRIM_PINS) + " rf_die kalo_tx",
-        ".ic " + " ".join(start),
+        pins.ring_start(vdd),
         f"vref ref_src 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1e-9:.6e} {period:.6e})",
         "rref ref_src ref 1k",
         pins.driver("data", "data", 0.0),

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from kalo import codes, measure, rawfile, spice, stress  # noqa: E402
+from kalo import codes, measure, pins, rawfile, spice, stress  # noqa: E402
 
 REF_HZ = 45e6
 TMAX   = 50e-12
@@ -44,16 +44,6 @@ def pin_source(name, node, levels, vdd):
     return f"v{name} {name}_src 0 pwl({pwl})\nr{name} {name}_src {node} 1k"
 
 
-def ring_start(vdd):
-    """Alternating levels around the ring, a defined start that is never the metastable one."""
-    levels = []
-    for k in range(9):
-        high = k % 2 == 0
-        levels.append(f"v(xdut.p{k})={vdd if high else 0.0:.3f}")
-        levels.append(f"v(xdut.n{k})={0.0 if high else vdd:.3f}")
-    return ".ic " + " ".join(levels)
-
-
 def ip_devices(conditions):
     netlist = open(conditions.netlist).read() + open(os.path.join(spice.ROOT, "circuits", "kalo_tx.spice")).read()
     return stress.flatten(netlist, DUT)
@@ -81,7 +71,7 @@ def deck(conditions, first, second, high_range, saves):
         f"vsup board_vdd 0 dc {vdd}",
         "xboard board_vdd 0 vdd_die vss_die rf_die out kalo_board",
         DUT,
-        ring_start(vdd),
+        pins.ring_start(vdd),
         "",
         "* pins through 1 kohm with 1 ns edges",
         f"vref ref_src 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1e-9:.6e} {period:.6e})",

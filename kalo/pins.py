@@ -27,3 +27,13 @@ def set_code(pipe, code, vdd):
     from kalo.codes import bits
     for pin, bit in zip(TRIM_PINS, bits(code)):
         pipe.alter(f"v{pin}", bit * vdd)
+
+
+def ring_start(vdd, prefix="xdut."):
+    """Alternating levels around the ring, a defined start that is never the metastable one."""
+    levels = []
+    for k in range(9):
+        high = k % 2 == 0
+        levels.append(f"v({prefix}p{k})={vdd if high else 0.0:.3f}")
+        levels.append(f"v({prefix}n{k})={0.0 if high else vdd:.3f}")
+    return ".ic " + " ".join(levels)
