@@ -41,22 +41,15 @@ reference. The mismatch bench uses the same procedure.
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 5d3e7b9 (`bash
-.ci/run` on a clean clone with an empty HOME, about 4,300 s of wall time on
-8 cores, of which 4,095 s in the spec group and 188 s for the two planted
-faults, both caught). Every figure is schematic: the drawn core does not
-exist yet, so none is extracted, and the model is not built.
-
-That run ended SIGNOFF FAIL. Two of its benches gave no value: the tx bench
-at ff_hot in the low range was killed for memory
-(doc/failures/tx-memory.rst), and mismatch sample 8 stopped at a recorded
-code that slipped (doc/failures/mismatch-recorded-code.rst). Both benches
-were then mended, with the circuits unchanged, and those two figures come
-from single reruns: `signoff sim signoff/kalo_tx.toml tx --corner ff_hot
---at high_range=0`, and the mismatch bench on sample 8's header and
-netlist from that run. The edge_spacing row, unmet, was then added to
-`signoff/pending`. The full CI run of the mended revision was not made
-before this revision was committed.
+The figures below come from the sign-off run of commit 7711089 (`bash
+.ci/run` on a clean clone with an empty HOME and ../shared beside it,
+5,782 s of wall time on 8 cores, of which 4,427 s in the spec group
+and 1,349 s for the three planted faults, all caught). It ended SIGNOFF
+OPEN: every failed item is listed in `signoff/pending`. Every circuit
+figure is schematic, because the drawn core does not exist yet, and the
+model's figures are marked as such. The datasheet (doc/datasheet.rst)
+gives the same results with the power of each block, the mismatch
+samples, the model's parameters and a phase-noise estimate, and its plots.
 
 The table below gives the worst figure of each row at each corner, high
 range unless the row says otherwise. Rows marked own are the project's own
@@ -70,8 +63,8 @@ rows.
 | pout_high (tx) | -12.21 dBm | -12.33 dBm | -11.94 dBm | at least -14 dBm |
 | pout_low (tx, low range) | -16.17 dBm | -16.37 dBm | -15.88 dBm | at least -20 dBm |
 | power_high (tx) | 0.807 mW | 0.628 mW | 1.183 mW | at most 0.9 mW at tt |
-| power_low_stretch (tx, low range) | 0.701 mW | 0.541 mW | | at most 0.35 mW at tt, stretch |
-| spur at the load, worse data value (tx) | -53.1 dBc | -42.8 dBc | -51.8 dBc | |
+| power_low_stretch (tx, low range) | 0.701 mW | 0.541 mW | 1.052 mW | at most 0.35 mW at tt, stretch |
+| spur at the load, worse data value (tx) | -53.1 dBc, low range -45.4 dBc | -42.8 dBc, low range -49.4 dBc | -51.8 dBc, low range -46.7 dBc | |
 | edge_spacing, 8 mismatch samples (mismatch) | 0.33 to 2.08 degrees, 6 samples within 0.78 | | | at most 1.0 degree |
 | spur, 8 mismatch samples (mismatch) | -47.9 to -33.4 dBc | | | at most -30 dBc (stretch -36) |
 | stress, own (tx) | 2.04 V, low range 1.96 V | 2.13 V, low range 1.76 V | 2.18 V, low range 2.18 V | at most 1.98 V |
@@ -87,15 +80,19 @@ rows.
 | trim_step_middle, trim_step_outer, own (bias_trim) | 0.59, 3.04 % | 0.59, 3.06 % | 0.59, 3.01 % | at most 0.8 and 3.6 % |
 | trim_span, own (bias_trim) | 1.84 : 1 | 1.84 : 1 | 1.82 : 1 | at least 2 : 1 |
 | inject_skew, own (inject) | 1.6 ps | 11.2 ps | 8.6 ps | at most 12 ps |
-| model_pout | not built | | | within 1 dB |
+| model_pout: model against transistors, output power (model) | 0.49 dB, low range 0.04 dB | 0.49 dB, low range 0.01 dB | 0.67 dB, low range 0.12 dB | within 1 dB |
+| pout_model_high, pout_model_low, own: model output power (model) | -11.72 dBm, low range -16.13 dBm | -11.84 dBm, low range -16.37 dBm | -11.27 dBm, low range -15.76 dBm | at least -14 and -20 dBm |
+| prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 3.01 deg, low range 3.00 deg | 3.01 deg, low range 3.00 deg | 3.02 deg, low range 3.00 deg | reported |
 
 The recorded codes are 12 and 13 at tt, 26 and 27 at ss_cold and 5 and 6
 at ff_hot (trim/codes.csv, runs/trim_sweep.md).
 
-The whole-IP transients cost 4.5 to 5.2 CPU minutes for each simulated
-microsecond (tx bench, cpu_min_per_us), four to five times the budget of
-1 (doc/failures/whole-ip-cpu.rst), and a mismatch sample 16.8 to 22.0 CPU
-minutes.
+The whole-IP transients cost 4.2 to 4.7 CPU minutes for each simulated
+microsecond (tx bench, cpu_min_per_us), about four times the budget of 1
+(doc/failures/whole-ip-cpu.rst), a mismatch sample 16.4 to 20.1 CPU
+minutes and a model bench run 12.4 to 14.2 CPU minutes. The phase_noise
+bench is not run by the sign-off, because no row reads it; its estimate is
+recorded in runs/phase_noise.md.
 
 ## 3. Getting started
 
@@ -111,15 +108,21 @@ passes the tests and signs off every configuration:
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. `bash .ci/run`
 installs what the checks use and calls `make test`. Other targets run one
 bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
-`make ring`, `make bias_start`, `make bias_trim`, `make inject`) or record
-the trim sweep over the corners and crossings (`make trim`, which writes
-`trim/codes.csv`, about 15 minutes on 8 cores).
+`make ring`, `make bias_start`, `make bias_trim`, `make inject`,
+`make model`, `make phase_noise`), record the trim sweep over the corners
+and crossings (`make trim`, which writes `trim/codes.csv`, about 15 minutes
+on 8 cores), record the free-running frequency at every code
+(`make trim_curve`, which writes `runs/trim_curve.csv`), or draw the
+datasheet's plots from the last sign-off run (`make plots`, into
+`doc/img`).
 
 ## 4. Tools
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11
-with numpy and pytest, GNU make and patch, and `signoff`, the sign-off tool
-installed on the machine. Only the last line of `signoff run`, SIGNOFF PASS,
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus
+Verilog (iverilog and vvp) for the real-number model, Python 3.11 with
+numpy and pytest, GNU make and patch, and `signoff`, the sign-off tool
+installed on the machine. `make plots` also needs matplotlib, which CI does
+not use. Only the last line of `signoff run`, SIGNOFF PASS,
 is a sign-off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
@@ -130,22 +133,23 @@ This table lists where each part lives.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: kalo_bias, kalo_stage, kalo_ring, kalo_inject, kalo_combiner, and the top level kalo_tx with its supply decoupling |
-| benches/ | ngspice decks and command benches (tx, mismatch, ring, bias_start, bias_trim, inject) and the board model |
-| kalo/ | the waveform measurement (numpy), the recorded codes and the bench helpers |
-| trim/ | the recorded trim sweep, its conditions and its generator |
+| benches/ | ngspice decks and command benches (tx, mismatch, ring, bias_start, bias_trim, inject, model, phase_noise) and the board model |
+| model/ | the real-number model of the transmitter in SystemVerilog and its bench module |
+| kalo/ | the waveform measurement (numpy), the recorded codes, the model runner and the bench helpers |
+| trim/ | the recorded trim sweep and the frequency-against-code curve, their conditions and generators |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | measurement tests, their cases and the planted faults |
-| doc/ | block descriptions, the design review and one note per design failure |
+| tests/ | measurement and model tests, their cases and the planted faults |
+| doc/ | the datasheet (doc/datasheet.rst) with its plots and their generator, block descriptions, the phase-noise estimate, the design review and one note per design failure |
 | runs/ | records of runs that are too long for CI |
 
 ## 6. Status
 
 Every block is transistors on the schematic, and the whole transmitter
 locks and flips phase at tt, ss_cold and ff_hot in both ranges (tx bench,
-rows function_tt and function; ff_hot in the low range from its rerun,
-section 2). Nothing is drawn yet, the
-real-number model and the datasheet are not built, and every figure above
-is schematic. What is not met, or not built, is listed with its reason in
+rows function_tt and function). The real-number model agrees with the
+transistors' output power within 0.67 dB at every corner in both ranges
+(row model_pout), and the datasheet is written. Nothing is drawn yet, so
+every circuit figure above is schematic. What is not met, or not built, is listed with its reason in
 `signoff/pending`, which `make test` prints after the sign-off. The largest
 misses are listed below.
 
@@ -155,12 +159,15 @@ misses are listed below.
   combiner the sideband hardly moves with detuning, so it no longer tells
   the best code (doc/failures/mismatch-recorded-code.rst).
 - The output cascode sees 2.04 to 2.18 V from drain to source in the high
-  range, against 1.98 V (own row stress).
+  range, against 1.98 V (own row stress), and an injection driver 2.18 V
+  at ff_hot in the low range.
 - At ss_cold and ff_hot the recorded pairs lie in coarse trim steps, so one
   code of each sits up to 2.7 % from the best point, and two crossings of
   the specification's ranges have no code at all (runs/trim_sweep.md).
 - kalo_bias takes 1.8 to 1.9 us to settle after a supply ramp against 1 us,
   and its supply power is 148 uW at tt against a budget of 60 uW
   (doc/bias.rst).
-- A whole-IP transient costs 4.5 to 5.2 CPU minutes for each simulated
-  microsecond against a budget of 1 (doc/failures/whole-ip-cpu.rst).
+- A whole-IP transient costs 4.2 to 4.7 CPU minutes for each simulated
+  microsecond against a budget of 1 (doc/failures/whole-ip-cpu.rst), so
+  CI takes about 96 minutes of wall time on 8 cores against the
+  30 that the specification aims at.
