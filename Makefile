@@ -58,9 +58,19 @@ trim:
 
 # Free-running frequency at every trim code and sign-off corner, written
 # to runs/trim_curve.csv
-.PHONY: trim_curve plots
+.PHONY: trim_curve plots crossings mismatch_corners
 trim_curve:
 	$(PYTHON) trim/curve.py
+
+# Block benches at the crossings of the specified ranges, judged by
+# corners/crossings.toml and written to runs/crossings.csv (not run in CI)
+crossings:
+	$(PYTHON) corners/crossings.py
+
+# Eight mismatch samples at ss_cold and at ff_hot, written to
+# runs/mismatch_corners.csv (not run in CI)
+mismatch_corners:
+	$(PYTHON) corners/mismatch.py
 
 # Datasheet plots in doc/img, from the last sign-off run and the trim curve
 plots:
