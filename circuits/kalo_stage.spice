@@ -35,8 +35,4 @@ xdsn out_n down_n dn  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd
 xdln dn    vbn    vss vss sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror of xdlp
 xusn out_n up_n   un  vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ mirror of xusp
 xuln un    vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror of xulp
-
-* ---------------------------------------------------------------- wire load
-cwp out_p vss 10f $ estimate, removed once drawn
-cwn out_n vss 10f $ estimate, removed once drawn
 .ends kalo_stage
