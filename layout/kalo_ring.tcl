@@ -52,30 +52,37 @@ proc via3 {x y} {
 # channel, pfet row, well tap strip.
 set tap_low      0.6
 set nfet_bottom  2.0
-set track_bottom 8.6
+set nfet_height  10.0
+set pfet_height  15.0
 set track_pitch  0.8
-set pfet_bottom  23.6
-set well_bottom  23.0
-set tap_high     35.3
-set cell_top     36.0
-set row_pitch    38.0
 set riser_pitch  0.8
 
-# Channel tracks from the bottom; the rail pairs share the io tracks, each
-# stage's input on the left and its output on the right.
-set track_names {vss vbn sn2 sn1 dn dp down_n down_p io_n io_p up_n up_p un up sp2 sp1 vbp vdd}
+# Channel tracks from the bottom. The rails' two io tracks carry each
+# stage's input on the left and its output on the right. They are kept two
+# slots apart and from their neighbours, because p and n swing in
+# opposition and their coupling counts twice.
+set track_names {vss vbn sn2 sn1 dn dp down_n down_p - io_n - - io_p - up_n up_p un up sp2 sp1 vbp vdd}
+set track_bottom [expr {$nfet_bottom + $nfet_height + 1.6}]
 set index 0
 foreach name $track_names {
-    set track($name) [expr {$track_bottom + $index * $track_pitch}]
+    if {$name ne "-"} {
+        set track($name) [expr {$track_bottom + $index * $track_pitch}]
+    }
     incr index
 }
+set pfet_bottom [expr {$track(vdd) + 2.4}]
+set tap_well    [expr {$pfet_bottom - 1.0}]
+set well_bottom [expr {$tap_well - 0.6}]
+set tap_high    [expr {$pfet_bottom + $pfet_height + 1.7}]
+set cell_top    [expr {$tap_high + 0.7}]
+set row_pitch   [expr {$cell_top + 2.0}]
 
 # ---------------------------------------------------------------- devices
 
-# Place one device with its gate riser at x, drain riser 1.2 um right of it,
-# the fingers after that and the source riser 0.8 um past the last finger.
-# Returns the x where the next device may start.
-proc device {type w l nf x gate drain source} {
+# Place one device with its gate riser at x, its drain riser gap um right
+# of it, the fingers after that and the source riser 0.6 um past the last
+# finger. Returns the x where the next device may start.
+proc device {type w l nf x gate drain source {gap 0.8}} {
     global nfet_bottom pfet_bottom risers
     set pitch [expr {$l + 0.29}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
@@ -91,8 +98,8 @@ proc device {type w l nf x gate drain source} {
         set pad_gap 0.32
     }
     set x_gate $x
-    set x_drain [expr {$x + 1.2}]
-    set x_first [expr {$x + 2.0}]
+    set x_drain [expr {$x + $gap}]
+    set x_first [expr {$x_drain + 0.7}]
     set x_centre [expr {$x_first + $nf * $pitch / 2.0}]
     set y_centre [expr {$bottom + $w / 2.0}]
     set y_pad [expr {$bottom + $w + $pad_gap}]
@@ -125,7 +132,7 @@ proc device {type w l nf x gate drain source} {
             if {$xs < $source_start} {set source_start $xs}
         }
     }
-    set x_source [expr {$x_last + 0.8}]
+    set x_source [expr {$x_last + 0.6}]
     rect metal2 [expr {$x_drain - 0.2}] [expr {$y_drain - 0.16}] [expr {$drain_end + 0.13}] [expr {$y_drain + 0.16}]
     rect metal2 [expr {$source_start - 0.13}] [expr {$y_source - 0.16}] [expr {$x_source + 0.2}] [expr {$y_source + 0.16}]
 
@@ -163,7 +170,9 @@ proc track_wire {net x1 x2} {
     rect metal3 $x1 [expr {$track($net) - 0.2}] $x2 [expr {$track($net) + 0.2}]
 }
 
-# Tap strips, well and the rails that run through every cell of a row
+# Tap strips, well and the rails that run through every cell of a row.
+# The well has a tap on both sides of the pfet row to keep every pfet
+# within the latch-up distance.
 proc tap_strip {diffusion contact y width} {
     rect $diffusion 0.2 [expr {$y - 0.3}] [expr {$width - 0.2}] [expr {$y + 0.3}]
     rect locali 0.3 [expr {$y - 0.15}] [expr {$width - 0.3}] [expr {$y + 0.15}]
@@ -173,9 +182,10 @@ proc tap_strip {diffusion contact y width} {
 }
 
 proc row_frame {width} {
-    global tap_low tap_high well_bottom cell_top
+    global tap_low tap_high tap_well well_bottom cell_top
     tap_strip psd psc $tap_low $width
     rect nwell 0 $well_bottom $width $cell_top
+    tap_strip nsd nsc $tap_well $width
     tap_strip nsd nsc $tap_high $width
 
     foreach net {vdd vss vbn vbp} {
@@ -192,20 +202,20 @@ set risers {}
 # The input devices come first on both rows, so each io track can be cut
 # once between the inputs on its left and the outputs on its right. The
 # nfet row starts 0.4 um later so its gate risers stay off the pfet ones.
-set x_pfet [device pfet 7 0.5 2 0.8 in_p io_p sp1]
-set x_nfet [device nfet 4.6 0.5 1 1.2 in_p io_p sn1]
+set x_pfet [device pfet 7 0.5 2 0.8 in_p io_p sp1 1.2]
+set x_nfet [device nfet 4.6 0.5 1 1.2 in_p io_p sn1 1.2]
 set in_p_end [expr {max(0.8, 1.2) + 0.2}]
 set start [expr {max($x_pfet, $x_nfet - 0.4)}]
-set x_pfet [device pfet 7 0.5 2 $start in_n io_n sp2]
-set x_nfet [device nfet 4.6 0.5 1 [expr {$start + 0.4}] in_n io_n sn2]
+set x_pfet [device pfet 7 0.5 2 $start in_n io_n sp2 1.2]
+set x_nfet [device nfet 4.6 0.5 1 [expr {$start + 0.4}] in_n io_n sn2 1.2]
 set in_n_end [expr {$start + 0.4 + 0.2}]
 
 # starving devices, common centroid
 foreach {half net} {a sp1 b sp2 c sp2 d sp1} {
-    set x_pfet [device pfet 10 2 3 $x_pfet vbp $net vdd]
+    set x_pfet [device pfet 15 2 2 $x_pfet vbp $net vdd]
 }
 foreach {half net} {a sn1 b sn2 c sn2 d sn1} {
-    set x_nfet [device nfet 5 2 2 $x_nfet vbn $net vss]
+    set x_nfet [device nfet 10 2 1 $x_nfet vbn $net vss]
 }
 
 # latch
@@ -235,6 +245,10 @@ lappend risers [list nfet $x_tap $tap_low vss]
 lappend risers [list pfet $x_tap $tap_high vdd]
 via1 $x_tap $tap_low
 via1 $x_tap $tap_high
+foreach via {via1 via2 via3} {
+    $via $x_tap $tap_well
+}
+rect metal3 [expr {$x_tap - 0.2}] [expr {$tap_well - 0.35}] [expr {$x_tap + 0.2}] [expr {$tap_well + 0.35}]
 
 set reach [draw_risers]
 row_frame $stage_width
@@ -403,6 +417,6 @@ for {set stage 0} {$stage < 9} {incr stage} {
 }
 
 select top cell
-puts "kalo_ring: [box width] x [box height] internal units, stage width $stage_width um"
+puts "kalo_ring: [grid [expr {[box width] * 0.005}]] x [grid [expr {[box height] * 0.005}]] um, stage pitch $stage_width um"
 writeall force
 quit -noprompt
