@@ -378,32 +378,43 @@ for {set stage 0} {$stage < 9} {incr stage} {
     }
 }
 
-# Ring closure: stage 8 back to stage 0 on the left, stage 4 to stage 5 on
-# the right, over the end cells.
+# Ring closure through the gap between the rows, each with a short jog in
+# metal3: stage 4 drops to stage 5, and stage 8, from over the left end
+# cell, rises to stage 0. Each drop into an input lands on the via of the
+# input gate riser. The p and n paths are kept apart, because side by side
+# their coupling would count twice on these nodes.
+proc drop {x1 y1 x2 y2} {
+    via3 $x1 $y1
+    via3 $x1 $y2
+    rect metal4 [expr {$x1 - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x1 + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y2 - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.2}]
+}
+
 set left [expr {-$end_width}]
-set right [expr {5 * $stage_width + $end_width}]
-set index 1
-foreach net {io_p io_n} {
-    set x [expr {$left - $index * $riser_pitch}]
-    top_track $row_a $net [expr {$x - 0.2}] 0.2
-    top_track $row_b $net [expr {$x - 0.2}] 0.2
-    column $x $row_a $net $row_b $net
-    set x [expr {$right + $index * $riser_pitch}]
-    top_track $row_a $net [expr {5 * $stage_width - 0.2}] [expr {$x + 0.2}]
-    top_track $row_b $net [expr {4 * $stage_width - 0.2}] [expr {$x + 0.2}]
-    column $x $row_a $net $row_b $net
-    incr index
+set gap_middle [expr {($row_b + $cell_top + $row_a) / 2.0}]
+set edge [expr {4 * $stage_width}]
+foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 0.4}] io_n 7.6 $start [expr {$gap_middle - 0.4}]] {
+    drop [expr {$edge + $x_out}] [expr {$row_a + $track($net)}] [expr {$edge - $x_in}] $y_gap
+    drop [expr {$edge - $x_in}] [expr {$row_b + $track($net)}] [expr {$edge - $x_in}] $y_gap
+}
+
+# The stage 8 drops sit between the risers of the end cell's dummy pfet.
+foreach {net x_out x_in y_gap} [list io_p -0.4 0.8 [expr {$gap_middle + 0.4}] io_n -2.4 $start [expr {$gap_middle - 0.4}]] {
+    top_track $row_b $net [expr {$x_out - 0.2}] 0.2
+    drop $x_out [expr {$row_b + $track($net)}] $x_in $y_gap
+    drop $x_in [expr {$row_a + $track($net)}] $x_in $y_gap
 }
 
 # Rails and bias lines joined between the rows, and labelled
+set offset 0.8
 foreach net {vdd vbp vbn vss} {
-    set x [expr {$left - $index * $riser_pitch}]
+    set x [expr {$left - $offset}]
     top_track $row_a $net [expr {$x - 0.2}] [expr {$left + 0.2}]
     top_track $row_b $net [expr {$x - 0.2}] [expr {$left + 0.2}]
     column $x $row_a $net $row_b $net
     set y [expr {($row_a + $row_b + 2 * $track($net)) / 2.0}]
     pin $net metal4 $x $y
-    incr index
+    set offset [expr {$offset + $riser_pitch}]
 }
 
 # Ring nodes, labelled on each stage's output segment
