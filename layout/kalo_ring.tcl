@@ -75,7 +75,7 @@ set tap_well    [expr {$pfet_bottom - 1.0}]
 set well_bottom [expr {$tap_well - 0.6}]
 set tap_high    [expr {$pfet_bottom + $pfet_height + 1.7}]
 set cell_top    [expr {$tap_high + 0.7}]
-set row_pitch   [expr {$cell_top + 2.0}]
+set row_pitch   [expr {$cell_top + 4.0}]
 
 # ---------------------------------------------------------------- devices
 
@@ -253,20 +253,26 @@ rect metal3 [expr {$x_tap - 0.2}] [expr {$tap_well - 0.35}] [expr {$x_tap + 0.2}
 set reach [draw_risers]
 row_frame $stage_width
 
-# io tracks, each cut between its inputs and outputs
+# io tracks, each cut between its inputs and outputs. The output segment
+# ends at its last riser. The top cell carries it on to the next stage's
+# input, except where the ring folds, so the fold's return replaces that
+# tail and the two fold nodes stay close to the others in load.
 foreach {net in_end} [list io_p $in_p_end io_n $in_n_end] {
     set out_start 1e9
+    set out_end 0
     foreach riser $risers {
         lassign $riser type x y riser_net
         if {$riser_net eq $net} {
             set out_start [expr {min($out_start, $x - 0.2)}]
+            set out_end [expr {max($out_end, $x + 0.2)}]
         }
     }
     if {$out_start - $in_end < 0.3} {
         error "$net: input and output segments $in_end and $out_start too close"
     }
     track_wire $net 0 $in_end
-    track_wire $net $out_start $stage_width
+    track_wire $net $out_start $out_end
+    set tail($net) [expr {$out_end - 0.4}]
 }
 
 # Local tracks reach the strap columns where the top cell ties them
@@ -378,11 +384,11 @@ for {set stage 0} {$stage < 9} {incr stage} {
     }
 }
 
-# Ring closure through the gap between the rows, each with a short jog in
-# metal3: stage 4 drops to stage 5, and stage 8, from over the left end
-# cell, rises to stage 0. Each drop into an input lands on the via of the
-# input gate riser. The p and n paths are kept apart, because side by side
-# their coupling would count twice on these nodes.
+# Ring closure through the gap between the rows: stage 4 drops to stage 5,
+# and stage 8 rises to stage 0, each with a jog in metal3. A fold node has
+# no output tail, and its drops start on an output riser and end on the via
+# of an input gate riser. The p and n paths are kept apart, because side by
+# side their coupling would count twice on these nodes.
 proc drop {x1 y1 x2 y2} {
     via3 $x1 $y1
     via3 $x1 $y2
@@ -392,17 +398,15 @@ proc drop {x1 y1 x2 y2} {
 
 set left [expr {-$end_width}]
 set gap_middle [expr {($row_b + $cell_top + $row_a) / 2.0}]
-set edge [expr {4 * $stage_width}]
-foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 0.4}] io_n 7.6 $start [expr {$gap_middle - 0.4}]] {
-    drop [expr {$edge + $x_out}] [expr {$row_a + $track($net)}] [expr {$edge - $x_in}] $y_gap
-    drop [expr {$edge - $x_in}] [expr {$row_b + $track($net)}] [expr {$edge - $x_in}] $y_gap
-}
-
-# The stage 8 drops sit between the risers of the end cell's dummy pfet.
-foreach {net x_out x_in y_gap} [list io_p -0.4 0.8 [expr {$gap_middle + 0.4}] io_n -2.4 $start [expr {$gap_middle - 0.4}]] {
-    top_track $row_b $net [expr {$x_out - 0.2}] 0.2
-    drop $x_out [expr {$row_b + $track($net)}] $x_in $y_gap
-    drop $x_in [expr {$row_a + $track($net)}] $x_in $y_gap
+foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_n 7.6 $start [expr {$gap_middle - 1.2}]] {
+    set x_four [stage_point 4 $x_out]
+    set x_five [stage_point 5 $x_in]
+    drop $x_four [expr {$row_a + $track($net)}] $x_five $y_gap
+    drop $x_five [expr {$row_b + $track($net)}] $x_five $y_gap
+    set x_eight [stage_point 8 [expr {$tail($net) + 0.2}]]
+    set x_zero [stage_point 0 $x_in]
+    drop $x_eight [expr {$row_b + $track($net)}] $x_zero $y_gap
+    drop $x_zero [expr {$row_a + $track($net)}] $x_zero $y_gap
 }
 
 # Rails and bias lines joined between the rows, and labelled
@@ -417,13 +421,15 @@ foreach net {vdd vbp vbn vss} {
     set offset [expr {$offset + $riser_pitch}]
 }
 
-# Ring nodes, labelled on each stage's output segment
+# Output tails to the next stage, and the ring nodes labelled on them
 for {set stage 0} {$stage < 9} {incr stage} {
     set row [lindex [dict get $stage_x $stage] 1]
     foreach {rail net} {p io_p n io_n} {
-        set x [stage_point $stage [expr {$stage_width - 0.3}]]
-        set y [expr {$row + $track($net)}]
-        pin $rail$stage metal3 $x $y
+        set x1 [stage_point $stage $tail($net)]
+        if {$stage != 4 && $stage != 8} {
+            top_track $row $net {*}[lsort -real [list $x1 [stage_point $stage $stage_width]]]
+        }
+        pin $rail$stage metal3 $x1 [expr {$row + $track($net)}]
     }
 }
 
