@@ -8,6 +8,12 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from kalo import spice  # noqa: E402
+from kalo.measure import MeasureError  # noqa: E402
+
 STAGES = 9
 SETTLE = 15e-9
 
@@ -19,9 +25,30 @@ def crossings(time, wave, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ring_core.txt")
-    data = np.loadtxt(path)
+def schematic(folder):
+    """kalo_stage and kalo_ring in one file, without the include."""
+    path = os.path.join(folder, "kalo_ring_schematic.spice")
+    with open(path, "w") as handle:
+        for name in ("kalo_stage", "kalo_ring"):
+            for line in open(os.path.join(ROOT, "circuits", name + ".spice")):
+                if not line.lower().startswith(".include"):
+                    handle.write(line)
+    return path
+
+
+def run(conditions, name, netlist):
+    folder = os.path.join(conditions.dir, name)
+    os.makedirs(folder, exist_ok=True)
+    title, body = open(os.path.join(ROOT, "benches", "ring_core.sp")).read().split("\n", 1)
+    deck = os.path.join(folder, "ring_core.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join([title, f".include {conditions.header}", f".include {netlist}", body]))
+    spice.run_batch(deck, os.path.join(folder, "ngspice.log"))
+    return np.loadtxt(os.path.join(folder, "ring_core.txt"))
+
+
+def errors(data):
+    """Period and each crossing's error from equal spacing, in degrees."""
     time = data[:, 0]
     waves = [data[:, 2 * k + 1] for k in range(STAGES)]
 
@@ -29,12 +56,12 @@ def main():
     starts = crossings(time, waves[0], True)
     starts = starts[starts > SETTLE]
     if len(starts) < 3:
-        sys.exit("ring_core: fewer than three periods after the settling time")
+        raise MeasureError("ring_core: fewer than three periods after the settling time")
     period = np.mean(np.diff(starts))
 
     # Stage k crosses k * 20 degrees after stage 0, plus 180 for odd k and
     # for falling crossings, because every stage inverts.
-    errors = []
+    result = []
     for k in range(STAGES):
         for rising in (True, False):
             expected = (20 * k + 180 * (k % 2) + (0 if rising else 180)) % 360
@@ -44,11 +71,25 @@ def main():
                 target = start + period * expected / 360
                 nearest = times[np.argmin(np.abs(times - target))]
                 phases.append(360 * (nearest - target) / period)
-            errors.append(np.mean(phases))
-    errors = np.array(errors) - np.mean(errors)
-    print(f"ring_core_period_ns = {period * 1e9:.4f}")
-    print(f"ring_core_spacing_deg = {np.max(np.abs(errors)):.4f}")
+            result.append(np.mean(phases))
+    result = np.array(result)
+    return period, result - np.mean(result)
+
+
+def main():
+    conditions = spice.Signoff()
+    drawn_period, drawn = errors(run(conditions, "core", conditions.netlist))
+    reference_period, reference = errors(run(conditions, "schematic", schematic(conditions.dir)))
+
+    print(f"ring_core_period_ns = {drawn_period * 1e9:.4f}")
+    print(f"ring_core_schematic_period_ns = {reference_period * 1e9:.4f}")
+    print(f"ring_core_spacing_deg = {np.max(np.abs(drawn)):.4f}")
+    print(f"ring_core_schematic_spacing_deg = {np.max(np.abs(reference)):.4f}")
+    print(f"ring_core_layout_deg = {np.max(np.abs(drawn - reference)):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(str(error))

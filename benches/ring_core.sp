@@ -3,6 +3,8 @@ kalo_ring core edge spacing testbench
 * ring_core.sp
 * Free-running core, spacing of its 18 crossings
 * ------------------------------------------------------------------------
+* benches/ring_core.py runs this deck once on the extracted core and once
+* on the schematic, with the corner's header and netlist included.
 .param istarve=60u
 
 * ---------------------------------------------------------------- supply and bias

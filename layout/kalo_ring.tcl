@@ -314,19 +314,23 @@ proc place {cell x y mirror} {
 # beside them, then a dummy slot under stage 4.
 set row_a $row_pitch
 set row_b 0
+
+# Row B sits this far left of row A, which shares the fold's horizontal
+# run equally between the two closures.
+set row_shift 10.75
 set stage_x {}
 for {set column 0} {$column < 5} {incr column} {
     place kalo_stage [expr {$column * $stage_width}] $row_a 0
     dict set stage_x $column [list [expr {$column * $stage_width}] $row_a 0]
 }
 for {set column 0} {$column < 4} {incr column} {
-    place kalo_stage [expr {$column * $stage_width}] $row_b 1
-    dict set stage_x [expr {8 - $column}] [list [expr {$column * $stage_width}] $row_b 1]
+    place kalo_stage [expr {$column * $stage_width - $row_shift}] $row_b 1
+    dict set stage_x [expr {8 - $column}] [list [expr {$column * $stage_width - $row_shift}] $row_b 1]
 }
 place kalo_end [expr {-$end_width}] $row_a 0
 place kalo_end [expr {5 * $stage_width}] $row_a 0
-place kalo_end [expr {-$end_width}] $row_b 0
-place kalo_end [expr {4 * $stage_width}] $row_b 0
+place kalo_end [expr {-$end_width - $row_shift}] $row_b 0
+place kalo_end [expr {4 * $stage_width - $row_shift}] $row_b 0
 
 # Stage-local x to top-cell x
 proc stage_point {stage x} {
@@ -392,13 +396,12 @@ for {set stage 0} {$stage < 9} {incr stage} {
 proc drop {x1 y1 x2 y2} {
     via3 $x1 $y1
     via3 $x1 $y2
-    rect metal4 [expr {$x1 - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x1 + 0.2}] [expr {max($y1, $y2) + 0.2}]
-    rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y2 - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.2}]
+    rect metal4 [expr {$x1 - 0.15}] [expr {min($y1, $y2) - 0.2}] [expr {$x1 + 0.15}] [expr {max($y1, $y2) + 0.2}]
+    rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y2 - 0.15}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.15}]
 }
 
-set left [expr {-$end_width}]
 set gap_middle [expr {($row_b + $cell_top + $row_a) / 2.0}]
-foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_n 7.6 $start [expr {$gap_middle - 1.2}]] {
+foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_n [expr {$start + 1.2}] $start [expr {$gap_middle - 1.2}]] {
     set x_four [stage_point 4 $x_out]
     set x_five [stage_point 5 $x_in]
     drop $x_four [expr {$row_a + $track($net)}] $x_five $y_gap
@@ -412,9 +415,9 @@ foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_
 # Rails and bias lines joined between the rows, and labelled
 set offset 0.8
 foreach net {vdd vbp vbn vss} {
-    set x [expr {$left - $offset}]
-    top_track $row_a $net [expr {$x - 0.2}] [expr {$left + 0.2}]
-    top_track $row_b $net [expr {$x - 0.2}] [expr {$left + 0.2}]
+    set x [expr {-$end_width - $row_shift - $offset}]
+    top_track $row_a $net [expr {$x - 0.2}] [expr {0.2 - $end_width}]
+    top_track $row_b $net [expr {$x - 0.2}] [expr {0.2 - $end_width - $row_shift}]
     column $x $row_a $net $row_b $net
     set y [expr {($row_a + $row_b + 2 * $track($net)) / 2.0}]
     pin $net metal4 $x $y
