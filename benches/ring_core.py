@@ -15,6 +15,7 @@ from kalo import spice  # noqa: E402
 from kalo.measure import MeasureError  # noqa: E402
 
 STAGES = 9
+NODES = [f"{rail}{k}" for rail in "pn" for k in range(STAGES)]
 SETTLE = 15e-9
 
 
@@ -25,12 +26,39 @@ def crossings(time, wave, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def schematic(folder):
-    """kalo_stage and kalo_ring in one file, without the include."""
+def node_load(netlist):
+    """Mean wiring capacitance of a ring node in F, a rail pair's coupling counted twice."""
+    load = dict.fromkeys(NODES, 0.0)
+    for line in open(netlist):
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0] not in "cC":
+            continue
+        ends = fields[1:3]
+        value = spice_value(fields[3])
+        pair = sorted(end[0] for end in ends) == ["n", "p"] and ends[0][1:] == ends[1][1:]
+        for end in ends:
+            if end in load:
+                load[end] += value * (2 if pair else 1)
+    return sum(load.values()) / len(load)
+
+
+def spice_value(text):
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def schematic(folder, load):
+    """kalo_stage and kalo_ring in one file, each node with the mean wiring load."""
     path = os.path.join(folder, "kalo_ring_schematic.spice")
     with open(path, "w") as handle:
         for name in ("kalo_stage", "kalo_ring"):
             for line in open(os.path.join(ROOT, "circuits", name + ".spice")):
+                if line.lower().startswith(".ends kalo_ring"):
+                    for node in NODES:
+                        handle.write(f"cload_{node} {node} vss {load:.4e}\n")
                 if not line.lower().startswith(".include"):
                     handle.write(line)
     return path
@@ -78,9 +106,14 @@ def errors(data):
 
 def main():
     conditions = spice.Signoff()
+    # The reference is the schematic with the core's mean node load on every
+    # node, so that it runs near the core's period and shows only the
+    # spread of the loads.
+    load = node_load(conditions.netlist)
     drawn_period, drawn = errors(run(conditions, "core", conditions.netlist))
-    reference_period, reference = errors(run(conditions, "schematic", schematic(conditions.dir)))
+    reference_period, reference = errors(run(conditions, "schematic", schematic(conditions.dir, load)))
 
+    print(f"ring_core_node_load_ff = {load * 1e15:.2f}")
     print(f"ring_core_period_ns = {drawn_period * 1e9:.4f}")
     print(f"ring_core_schematic_period_ns = {reference_period * 1e9:.4f}")
     print(f"ring_core_spacing_deg = {np.max(np.abs(drawn)):.4f}")
