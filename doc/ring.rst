@@ -70,11 +70,11 @@ xds (injection)       nfet   1       0.15   pull-down switch, small node load
 xdl (limiter)         nfet   4       2      0.2 of xsn
 xus (injection)       pfet   2       0.15   pull-up switch, small node load
 xul (limiter)         pfet   12      2      0.2 of xsp
-cw (wire)             cap    10 fF          estimate, removed once drawn
 ===================== ====== ======= ====== ==========================================
 
 The switch sits at the output and the limiter at the rail, so a ring node
-sees only the drain of a short switch. In stages 1 to 8 the switches are off
+sees only the drain of a short switch. The wiring of each node comes from
+the extracted core (doc/layout.rst). In stages 1 to 8 the switches are off
 and the limiters keep their inner nodes at the rail.
 
 4. Ring bench

@@ -1,0 +1,61 @@
+.. ------------------------------------------------------------------------
+.. layout-node-load.rst
+.. Ring node wiring of the first-cut core
+.. ------------------------------------------------------------------------
+
+======================================
+Ring node wiring of the first-cut core
+======================================
+
+1. Failure
+==========
+
+The schematic of kalo_stage carried an estimate of 10 fF of wire on each
+ring node. The drawn core extracts 39.4 to 43.3 fF on every node
+(``signoff extract signoff/kalo_ring.toml kalo_ring``). With 60 uA in each
+starving device the ring_core bench reads a free-running period of
+32.7 ns at tt on the extracted core against 18.2 ns on the schematic. The
+ring's delay is close to proportional to its node load, so the bias must
+supply about 1.8 times the current for 45 MHz, which is near the whole
+trim span of 1.84 : 1 (doc/bias.rst).
+
+The first floor plan also loaded the fold unevenly. Its two closures ran
+along the rows and over the dummy slot, and p4 and n4 carried 55 and
+56 fF against 39 to 41 fF on the other nodes. The ring_core bench then read
+1.96 degrees of spacing error on the core at tt.
+
+2. Cause
+========
+
+Every stage is one column of 79.7 um with its devices in one pfet row and
+one nfet row, and the two rails' io tracks run in the routing channel
+between them. Each ring node therefore spans one stage pitch of metal3
+(out of stage k and into stage k + 1), crossed by the risers of every
+device of the stage. Of the 39.5 fF on p2, 11.4 fF is to vss, 7.7 fF to vdd
+and 8.4 fF to n2, and the last counts about twice because p2 and n2 swing
+in opposition. Most of the coupling between the rails lies inside the
+stage (the latch and the risers of the input devices), not between the io
+tracks. A closure of the fold adds about 50 um of metal4 across the rows.
+
+3. Fix
+======
+
+Done, in the order of the branch history of layout/kalo_ring.tcl, with
+the core's spacing error at tt from the ring_core bench:
+
+- io tracks two slots apart, riser columns packed to 0.8 um, starving
+  devices in fewer and taller fingers (stage pitch from 97.9 to 79.7 um),
+  p and n columns of the closures 4 um apart: 1.44 degrees.
+- Both closures through the gap between the rows with a short jog in
+  metal3: 0.72 degrees.
+- No output tail on the two fold nodes, so the closure replaces it, and
+  row B offset by 10.75 um so that the two closures share the horizontal
+  run: 0.44 degrees, of which the layout's share (row core_spacing) is
+  0.25 degrees at tt and 0.37 at ff_hot.
+
+Open: the stage pitch must shrink so that each node spans less metal. The
+starving devices set the row length. Placing them in their own rows, above
+the pfet row and below the nfet row, with the switching devices, the latch
+and the injection switches in a short middle block, would bring each node
+down to the wiring of that block. The recorded trim codes must then be
+found again on the extracted core.
