@@ -6,9 +6,8 @@
 # Every coordinate below is in um. The kit's generators draw each device
 # centred on its own origin, with its gate contacts on top only.
 
-set out_dir [expr {[info exists env(KALO_LAYOUT_DIR)] ? $env(KALO_LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
+file mkdir build/layout
+cd build/layout
 snap internal
 
 # ---------------------------------------------------------------- geometry
@@ -49,7 +48,7 @@ proc via3 {x y} {
 # ---------------------------------------------------------------- floor plan
 
 # Stage cell, bottom to top: substrate tap strip, nfet row, routing
-# channel, pfet row, well tap strip.
+# channel, well tap strip, pfet row, well tap strip.
 set tap_low      0.6
 set nfet_bottom  2.0
 set nfet_height  10.0
@@ -205,16 +204,16 @@ set risers {}
 set x_pfet [device pfet 7 0.5 2 0.8 in_p io_p sp1 1.2]
 set x_nfet [device nfet 4.6 0.5 1 1.2 in_p io_p sn1 1.2]
 set in_p_end [expr {max(0.8, 1.2) + 0.2}]
-set start [expr {max($x_pfet, $x_nfet - 0.4)}]
-set x_pfet [device pfet 7 0.5 2 $start in_n io_n sp2 1.2]
-set x_nfet [device nfet 4.6 0.5 1 [expr {$start + 0.4}] in_n io_n sn2 1.2]
-set in_n_end [expr {$start + 0.4 + 0.2}]
+set x_input_n [expr {max($x_pfet, $x_nfet - 0.4)}]
+set x_pfet [device pfet 7 0.5 2 $x_input_n in_n io_n sp2 1.2]
+set x_nfet [device nfet 4.6 0.5 1 [expr {$x_input_n + 0.4}] in_n io_n sn2 1.2]
+set in_n_end [expr {$x_input_n + 0.4 + 0.2}]
 
 # starving devices, common centroid
-foreach {half net} {a sp1 b sp2 c sp2 d sp1} {
+foreach net {sp1 sp2 sp2 sp1} {
     set x_pfet [device pfet 15 2 2 $x_pfet vbp $net vdd]
 }
-foreach {half net} {a sn1 b sn2 c sn2 d sn1} {
+foreach net {sn1 sn2 sn2 sn1} {
     set x_nfet [device nfet 10 2 1 $x_nfet vbn $net vss]
 }
 
@@ -401,7 +400,7 @@ proc drop {x1 y1 x2 y2} {
 }
 
 set gap_middle [expr {($row_b + $cell_top + $row_a) / 2.0}]
-foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_n [expr {$start + 1.2}] $start [expr {$gap_middle - 1.2}]] {
+foreach {net x_out x_in y_gap} [list io_p 3.0 0.8 [expr {$gap_middle + 1.2}] io_n [expr {$x_input_n + 1.2}] $x_input_n [expr {$gap_middle - 1.2}]] {
     set x_four [stage_point 4 $x_out]
     set x_five [stage_point 5 $x_in]
     drop $x_four [expr {$row_a + $track($net)}] $x_five $y_gap
