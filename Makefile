@@ -7,8 +7,9 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER  ?= tt
 
-PDK_ROOT ?= /opt/pdk
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build layout layout_png tests test signoff tx ring mismatch model bias_start bias_trim inject phase_noise trim clean
 

@@ -40,12 +40,14 @@ tracks. A closure of the fold adds about 50 um of metal4 across the rows.
 3. Fix
 ======
 
-Done, in the order of the branch history of layout/kalo_ring.tcl, with
-the core's spacing error at tt from the ring_core bench:
+Before the first spacing figure, the io tracks were set two slots apart,
+the riser columns packed to 0.8 um and the starving devices drawn in fewer
+and taller fingers, which took the stage pitch from 97.9 to 79.7 um and p2
+from 41.1 to 39.5 fF. The later steps are listed below in the order of the
+branch history of layout/kalo_ring.tcl, with the core's spacing error at
+tt from the ring_core bench.
 
-- io tracks two slots apart, riser columns packed to 0.8 um, starving
-  devices in fewer and taller fingers (stage pitch from 97.9 to 79.7 um),
-  p and n columns of the closures 4 um apart: 1.44 degrees.
+- The p and n columns of the closures 4 um apart: 1.44 degrees.
 - Both closures through the gap between the rows with a short jog in
   metal3: 0.72 degrees.
 - No output tail on the two fold nodes, so the closure replaces it, and
