@@ -365,7 +365,7 @@ proc place {cell x y turned} {
 # Closure columns: stage 4 drops from its first output riser and stage 8
 # from its last. Row B is shifted to share the horizontal run of the fold
 # equally between the two closures.
-set gap 4.0
+set gap 1.0
 set row_b 0
 set row_a [expr {$stage_high - $stage_low + $gap}]
 set row_shift [expr {($stage_width - $tail(io_p) - 0.2 - $first(io_p) - 1.6) / 2.0}]
