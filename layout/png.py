@@ -8,8 +8,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 1600
-HEIGHT = 520
+WIDTH = 900
+HEIGHT = 800
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 

@@ -55,9 +55,30 @@ tt from the ring_core bench.
   run: 0.44 degrees, of which the layout's share (row core_spacing) is
   0.25 degrees at tt and 0.37 at ff_hot.
 
-Open: the stage pitch must shrink so that each node spans less metal. The
-starving devices set the row length. Placing them in their own rows, above
-the pfet row and below the nfet row, with the switching devices, the latch
-and the injection switches in a short middle block, would bring each node
-down to the wiring of that block. The recorded trim codes must then be
-found again on the extracted core.
+The first floor plan's stage pitch set the length of every node, and the
+starving devices set the pitch. The second floor plan moves the starving
+devices and limiters into their own rows behind a switching cluster, turns
+row B by 180 degrees so that the clusters face each other, and takes the
+pitch from 79.7 to 34.72 um. Its node wiring from ``signoff extract
+signoff/kalo_ring.toml kalo_ring`` is listed below.
+
+==================================== ============= =============
+Nodes                                First (fF)    Second (fF)
+==================================== ============= =============
+p0 to p3, p5 to p7                   39.4 to 39.6  28.9 to 29.0
+n0 to n3, n5 to n7                   40.8 to 41.1  29.4 to 29.5
+p4, n4                               41.1, 43.3    29.5, 31.9
+p8, n8                               41.9, 42.8    29.6, 30.2
+==================================== ============= =============
+
+With 60 uA in each starving device the ring_core bench reads 27.07 ns at
+tt on the extracted core (``signoff run signoff/kalo_ring.toml -j 2``),
+30.02 ns at ss_cold and 28.16 ns at ff_hot. Row core_spacing reads 0.290,
+0.209 and 0.646 degrees.
+
+Open: a node's wiring fell by a quarter while its track length fell by
+more than half, because most of what remains lies in the cluster itself
+(the devices' contact stripes, the riser columns and the latch) rather
+than along the io tracks. The target of about 12 fF on every node needs a
+smaller cluster, for example fewer riser columns per device. The recorded
+trim codes must be found again on the extracted core.
