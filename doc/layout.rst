@@ -171,11 +171,8 @@ core_spacing, layout's share (deg)           0.290   0.209    0.646
 The row's limit is 0.25 degrees. It is met at ss_cold and missed at tt
 and ff_hot. At ff_hot stages 0 to 2 come out up to 0.65 degrees late and
 stages 6 to 8 up to 0.57 degrees early, so most of the error is a longer
-delay of stage 0 than in the reference. The core there runs 11 % faster
-than the evenly loaded schematic, which suggests that the mean load to
-vss does not stand for the coupled load of the core, and that the half-on
-switches of stage 0 weigh differently at the two periods. This has not
-been tested. The row is listed in signoff/pending.
+delay of stage 0 than in the reference, while the core runs 11 % faster
+than the evenly loaded schematic. The row is listed in signoff/pending.
 
 6. Open items
 =============
