@@ -48,7 +48,10 @@ DUTY_OFFSET = 0.0314         # sin(0.01 pi): 1 % of duty
 
 # Stage 0 shares one gate line between the pull-down and the pull-up of
 # each output, so no level on inj_p turns both off. The free-running ring
-# is therefore built here from kalo_stage with every switch held off.
+# is kalo_ring itself (the drawn core, where there is one) with both
+# injection lines held at vdd/2 through 1 kohm, so stage 0's pull-down and
+# pull-up are both half on and nearly cancel. The noise estimate still
+# builds its ring from kalo_stage with every switch held off.
 FREE_RING = "\n".join(
     [".subckt ring_free vdd vss vbn vbp " + " ".join(RING_NODES)]
     + [f"x{k} vdd vss vbn vbp p{(k - 1) % STAGES} n{(k - 1) % STAGES} p{k} n{k} vss vdd vss vdd kalo_stage"
@@ -112,7 +115,13 @@ def deck(conditions, code, locked, slot=0, ramp=False, bias=None, tmax=TMAX_EDGE
             "rref ref_src ref 1k",
         ]
     else:
-        lines += [f"xring vdd_die vss_die vbn vbp {ring_nodes} ring_free", FREE_RING]
+        lines += [
+            f"xring vdd_die vss_die vbn vbp inj_p inj_n {ring_nodes} kalo_ring",
+            "rinjmid1 vdd_die inj_mid 10k",
+            "rinjmid2 inj_mid vss_die 10k",
+            "rinjp inj_mid inj_p 1k",
+            "rinjn inj_mid inj_n 1k",
+        ]
     if ramp:
         lines += [pin_ramp(pin, pin, bit, vdd) for pin, bit in zip(pins.TRIM_PINS, codes.bits(code))]
     else:

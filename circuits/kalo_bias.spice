@@ -139,10 +139,10 @@ xgto     vbn     s24b    gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   
 xgtx     vss     s24     gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * ---------------------------------------------------------------- outputs
-xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=17.8   l=6      ad=5.162   as=5.162   pd=37.92   ps=37.92   nf=4 $ ring nfet density at the trimmed current
-xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=26.7   l=6      ad=7.743   as=7.743   pd=56.88   ps=56.88   nf=6 $ 1.5 times xnd, fast vbp
-xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=26.7   l=2      ad=7.743   as=7.743   pd=56.88   ps=56.88   nf=6 $ ring pfet density at 1.5 times the dac current
-xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.92   l=2      ad=1.4268  as=1.4268  pd=10.42   ps=10.42  $ 10.7 uA tail unit at the typical code
+xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=13.48   l=6      ad=3.909   as=3.909   pd=29.28   ps=29.28   nf=4 $ ring nfet density / 1.32, for the drawn core's node load
+xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=20.23   l=6      ad=5.867   as=5.867   pd=43.94   ps=43.94   nf=6 $ 1.5 times xnd, fast vbp
+xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20.23   l=2      ad=5.867   as=5.867   pd=43.94   ps=43.94   nf=6 $ ring pfet density / 1.32 at 1.5 times the dac current
+xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.73   l=2      ad=1.082  as=1.082  pd=8.04   ps=8.04 $ 10.7 uA tail unit at the typical code, scaled with xpd
 xtd      vbtail  vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=1      l=1      ad=0.29    as=0.29    pd=2.58    ps=2.58    $ half a tail unit
 xcp      vdd     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20     l=20     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ decoupling
 .ends kalo_bias
