@@ -6,10 +6,10 @@
 
 * ------------------------------------------------------- output cascode
 * xcas sits in its own p-well over a deep n-well tied to vdd, with the
-* well tied to cs. Without body effect cs idles nearer vdd, which takes
-* about 0.1 V off the drain-source peak at the rf crest. Both well
-* junctions stay reverse biased because cs never rises to vdd.
-xcas   rf     vdd    cs     cs     sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ low drop at the slow trough
+* well tied to cs. Without body effect cs idles nearer vdd, which lowers
+* the drain-source peak at the rf crest. Both well junctions stay reverse
+* biased because cs never rises to vdd.
+xcas   rf     vdd    cs     cs  sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ low drop at the slow trough
 
 * -------------------------------------------------------- steering pair
 xstp   cs     db     leg_p  vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ low drop at the slow trough
