@@ -49,7 +49,9 @@ unit is a separate W=2 L=1 instance and mirrors the diode xtd on vbtail in
 kalo_bias (W=1 L=1, half a unit).
 
 The cascode gate is tied to vdd. It keeps the swing above vdd away from the
-steering devices and the stacks.
+steering devices and the stacks. The cascode is placed in its own p-well
+over a deep n-well tied to vdd, and the well is tied to its source cs, so it
+has no body effect.
 
 2. Ports
 ========
@@ -83,7 +85,7 @@ xap, xan, xbp, xbn (buffer inverters)    36    1.68/0.84 0.15   small ring load,
                                                                 the ring's
 xrap, xran, xrbp, xrbn (buffer latches)  36    0.84/0.42 0.15   half of the inverters, so the latch
                                                                 regenerates without holding the state
-xcas (cascode)                           1     12        0.15   low drop at the slow trough
+xcas (cascode, isolated p-well on cs)    1     12        0.15   low drop at the slow trough
 xstp, xstn (steering)                    2     12        0.15   low drop at the slow trough
 xup, xlp, xun, xln (stacks)              36    4         0.15   full gate drive from the buffers
 xswa, xswb (segment switch)              2     6         0.15   small drop at half of the tail current
@@ -118,9 +120,13 @@ this load (section 8).
 
 The output swing is limited by the cascode. At the rf peak the selected leg
 is idle and cs stops about one threshold below vdd, so the cascode sees a
-drain-source voltage of the peak swing plus that threshold. The peak swing
-above vdd must therefore stay below about 1.2 V at ss_cold and 1.3 V at tt
-to meet the 1.98 V device stress rule (kalo-edge architecture, section 5).
+drain-source voltage of the peak swing plus that threshold. With the body
+on the substrate, that threshold carries the body effect of a source about
+1 V above vss. The isolated well removes it, so cs idles higher and the
+same swing gives a lower drain-source peak. The well also lowers the drop
+of the cascode at the trough, which raises the output power a little. The
+well junctions are reverse biased by vdd less cs (p-well to deep n-well)
+and by vdd (deep n-well to substrate), both within the supply.
 
 5. Board model
 ==============
@@ -159,6 +165,29 @@ spur with data 0 and data 1, supply power, flips, settling and device
 stress. The table of earlier lock runs was measured on the unbuffered
 stacks and no longer applies.
 
+The figures with the cascode in its isolated well are given in the table
+below, one tx bench run for each corner and range at the recorded codes.
+The stress column names the device that sets it.
+
+======= ===== ========== ========= ======== ======= =========================
+Corner  Range Pout       Spur      Supply   Settle  Stress
+======= ===== ========== ========= ======== ======= =========================
+tt      high  -11.97 dBm -53.6 dBc 0.808 mW 17.9 ns 2.029 V, xcas (vds)
+ss_cold high  -12.09 dBm -43.6 dBc 0.629 mW 9.4 ns  2.117 V, xcas (vds)
+ff_hot  high  -11.73 dBm -51.5 dBc 1.183 mW 23.9 ns 2.182 V, xdnp (vgd)
+tt      low   -15.85 dBm -44.7 dBc 0.701 mW 16.5 ns 1.951 V, xdnn (vds)
+ss_cold low   -16.03 dBm -49.4 dBc 0.542 mW 17.8 ns 1.765 V, ring latch (vgd)
+ff_hot  low   -15.58 dBm -47.6 dBc 1.052 mW 17.2 ns 2.182 V, xdnp (vgd)
+======= ===== ========== ========= ======== ======= =========================
+
+Every run holds two correct flips at each code and no slip. The cascode
+peaks of the high range are set at the first data toggle of the run
+(doc/failures/comb-flip-charge-sharing.rst). While locked, xcas sees at
+most 1.84 V at ss_cold, 1.78 V at tt and 1.74 V at ff_hot. The ff_hot
+figures are set by the injection lines
+(doc/failures/tx-inject-line-overshoot.rst). The well adds no load on the
+ring nodes, so the recorded codes still apply.
+
 7. Loads on other blocks
 ========================
 
@@ -186,9 +215,10 @@ clean-clone run of .ci/run the whole IP drew 0.807 mW at tt in the high
 range (tx bench, schematic), under the 0.9 mW row, although the combiner
 and coil are expected to exceed their own 220 uW budget.
 
-The output cascode sees 2.04 to 2.18 V from drain to source in the high
-range, and at ff_hot the ring overshoot reaches the injection driver gates
-(own row stress, tx bench).
+The output cascode still sees 2.03 V at tt and 2.12 V at ss_cold from drain
+to source at a data toggle in the high range, from charge sharing between
+cs and the unselected leg. At ff_hot the injection lines and the ring
+overshoot set the worst device voltage (own row stress, tx bench).
 
 The tail units couple the tail-node swing into vbtail, and the combiner has
 no decoupling on that node. Runs at the crossings of the corner ranges

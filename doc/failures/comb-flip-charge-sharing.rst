@@ -14,7 +14,7 @@ The output cascode xcas was moved into an isolated p-well with its body on
 cs, so that cs idles nearer vdd at the rf crest. In the tx bench in the high
 range (schematic) its drain-source peak while locked fell to 1.84 V at
 ss_cold, 1.78 V at tt and 1.74 V at ff_hot, and the output power rose by
-0.2 to 0.24 dB. The stress row did not close, because xcas still reached
+0.21 to 0.24 dB. The stress row did not close, because xcas still reached
 2.117 V at ss_cold, 2.029 V at tt and 2.033 V at ff_hot, each at the first
 data toggle (2.5 us). The other three toggles of the run gave at most
 1.86 V, 1.88 V and 1.82 V.

@@ -10,7 +10,7 @@ Injection lines above 1.98 V at ff_hot
 1. Symptom
 ==========
 
-In the tx bench at ff_hot in the high range (schematic), the worst device
+In the tx bench at ff_hot in both ranges (schematic), the worst device
 voltage is 2.18 V, on the injection drivers of kalo_inject (xdnp and xdnn
 gate to drain, xdpp and xdpn) and on stage 0's injection switches in
 kalo_ring (gate to body). inj_n reaches 2.178 V and inj_p 2.162 V against a
