@@ -44,3 +44,9 @@ steering gates against the pulse kickback that sized the data inverters,
 and a leg held from vdd must not draw its pulses from the supply. The
 isolated well is kept, because it lowers the locked peak and raises the
 output power at every corner.
+
+A scratch run at ss_cold in the high range, with ten toggles spread over the
+carrier phase and no kept bench behind it, gave a worst cascode peak of
+2.069 V. Gate capacitors of W=10 L=2 on db and dt, which slow both steering
+edges to about a nanosecond, brought it to 2.014 V. That is not enough, so
+they were left out.
