@@ -48,5 +48,5 @@ output power at every corner.
 A scratch run at ss_cold in the high range, with ten toggles spread over the
 carrier phase and no kept bench behind it, gave a worst cascode peak of
 2.069 V. Gate capacitors of W=10 L=2 on db and dt, which slow both steering
-edges to about a nanosecond, brought it to 2.014 V. That is not enough, so
-they were left out.
+edges from 70 to 130 ps to 440 to 650 ps, brought it to 2.014 V. That is not
+enough, so they were left out.
