@@ -39,10 +39,10 @@ below 1.9 V.
 Not fixed. The steering device that turns on must do so slowly enough for
 the cascode to refill cs, with a slower rising edge on db and dt than
 falling edge, or the unselected leg must be held near cs, so that cs is
-never pulled below the level set by the cascode current. Either change must still hold the
-steering gates against the pulse kickback that sized the data inverters,
-and a leg held from vdd must not draw its pulses from the supply. The
-isolated well is kept, because it lowers the locked peak and raises the
+never pulled below the level set by the cascode current. Either change must
+still hold the steering gates against the pulse kickback that sized the data
+inverters, and a leg held from vdd must not draw its pulses from the supply.
+The isolated well is kept, because it lowers the locked peak and raises the
 output power at every corner.
 
 A scratch run at ss_cold in the high range, with ten toggles spread over the
