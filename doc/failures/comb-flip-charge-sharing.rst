@@ -36,11 +36,17 @@ below 1.9 V.
 3. Fix
 ======
 
-Not fixed. The steering device that turns on must do so over a fraction of
-a nanosecond, with a slower rising edge on db and dt than falling edge, or
-the unselected leg must be held near cs, so that cs is never pulled below
-the level set by the cascode current. Either change must still hold the
-steering gates against the pulse kickback that sized the data inverters,
-and a leg held from vdd must not draw its pulses from the supply. The
-isolated well is kept, because it lowers the locked peak and raises the
+Not fixed. The steering device that turns on must do so slowly enough for
+the cascode to refill cs, with a slower rising edge on db and dt than
+falling edge, or the unselected leg must be held near cs, so that cs is
+never pulled below the level set by the cascode current. Either change must
+still hold the steering gates against the pulse kickback that sized the data
+inverters, and a leg held from vdd must not draw its pulses from the supply.
+The isolated well is kept, because it lowers the locked peak and raises the
 output power at every corner.
+
+A scratch run at ss_cold in the high range, with ten toggles spread over the
+carrier phase and no kept bench behind it, gave a worst cascode peak of
+2.069 V. Gate capacitors of W=10 L=2 on db and dt, which slow both steering
+edges from 70 to 130 ps to 440 to 650 ps, brought it to 2.014 V. That is not
+enough, so they were left out.
