@@ -37,9 +37,9 @@ copies it into xps, the diode of the DAC gate line ps.
 The DAC branches are pfets on ps. Every branch conducts at all times and a
 pair of pfet switches steers it to vbn or to vss, so no device on ps
 changes state when the code changes. The sum flows into xnd, an nfet diode
-at the density of the ring's starving nfets, which gives vbn. xnp copies
-1.5 times the xnd current into xpd, a pfet diode at the density of the
-ring's starving pfets, which gives vbp, and xpt copies xpd into xtd, which
+at 1/1.32 of the density of the ring's starving nfets, which gives vbn. xnp
+copies 1.5 times the xnd current into xpd, a pfet diode at 1/1.32 of the
+density of the ring's starving pfets, which gives vbp, and xpt copies xpd into xtd, which
 gives vbtail. vbp and vbtail therefore follow the trimmed current. The DAC
 current (about 19 uA at tt) and the vbp branch (about 28 uA) are set by
 settling rather than by power: the ring puts about 2800 um2 of gate on vbp
@@ -136,6 +136,12 @@ The output mirrors (xnd, xnp, xpd and xpt) set where the ring's need falls
 in the law. They were scaled so that the typical best point of the locked
 ring, with the buffered combiner as its load, lies in the middle of the
 fine region, and so that a tail unit carries about 10.7 uA there. The
+drawn core carries about 29 fF of wiring on each node against the 10 fF
+that the schematic's estimate held, so its free-running frequency at a
+given code fell by 21 to 23 % (doc/failures/layout-node-load.rst). The
+diodes xnd, xnp and xpd were then narrowed by 1.32, which gives the ring
+1.32 times the current at every code, and xpt with them, so the tail
+unit is unchanged. The
 recorded sweep (runs/trim_sweep.md, schematic) places the pairs as listed
 below.
 

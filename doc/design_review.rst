@@ -107,15 +107,22 @@ than of the locked limits.
      - high
      - The crossings are run once and recorded, and ``trim/codes.csv`` is
        keyed by process, vdd, temperature and resistor corner.
-     - ``trim/sweep.toml`` (crossing corners) and ``make trim``. The
-       spread is recorded in ``runs/bias_spread.md``. Open until the
-       corners are closed (signoff/pending key crossings).
+     - ``trim/sweep.toml`` (crossing corners) and ``make trim``, which
+       records the codes in ``trim/codes.csv`` and ``runs/trim_sweep.md``;
+       ``make crossings`` (``corners/crossings.toml``), which runs the bias
+       and injection benches at the four crossings and writes
+       ``runs/crossings.csv``. The spread is recorded in
+       ``runs/bias_spread.md``. Open where a crossing has no code or misses
+       a row (signoff/pending key crossings).
    * - 11
      - Codes recorded on the schematic are several steps off after
        extraction, since one step is about 0.4 fF of a ring node.
      - medium
-     - The sweep is recorded again on the extracted core.
-     - Open until the core is drawn (signoff/pending key layout).
+     - The sweep is recorded again on the extracted core, and the
+       starving current is scaled in kalo_bias for the drawn node load.
+     - ``make trim`` with ``trim/sweep.toml`` on the extracted core
+       (``runs/trim_sweep.md``); the drawn core's node wiring is in
+       doc/layout.rst.
 
 2. Second review of the plan
 ============================

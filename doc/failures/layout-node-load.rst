@@ -80,5 +80,15 @@ Open: a node's wiring fell by a quarter while its track length fell by
 more than half, because most of what remains lies in the cluster itself
 (the devices' contact stripes, the riser columns and the latch) rather
 than along the io tracks. The target of about 12 fF on every node needs a
-smaller cluster, for example fewer riser columns per device. The recorded
-trim codes must be found again on the extracted core.
+smaller cluster, for example fewer riser columns per device.
+
+With the second floor plan in the whole-IP chain (bias, combiner load and
+the extracted core), the free-running ring ran at 35.35 MHz at code 12 and
+tt against 44.81 MHz on the schematic with its estimate, at 34.79 against
+45.35 MHz at code 27 and ss_cold, and at 31.52 against 38.74 MHz at code 0
+and ff_hot (the free-running deck of the ring bench, benches/ring.py, at
+those codes only, before the scaling, with trim/curve.toml's conditions).
+The starving current was therefore raised by 1.32 at every code, by
+narrowing the vbn and vbp diodes in kalo_bias (doc/bias.rst), and the
+trim codes were recorded again on the extracted core with ``make trim``
+(runs/trim_sweep.md). The ring's supply power rises with it.

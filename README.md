@@ -103,7 +103,8 @@ passes the tests and signs off every configuration:
     make tx
     make test
 
-`make test` flattens the top level, runs the measurement tests, then
+`make test` draws the core (`make layout`, into build/layout), flattens
+the top level, compiles the model, runs the measurement tests, then
 `signoff run` whole on each configuration in `signoff/`, prints
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. `bash .ci/run`
 installs what the checks use and calls `make test`. Other targets run one
@@ -112,16 +113,22 @@ bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
 `make model`, `make phase_noise`), record the trim sweep over the corners
 and crossings (`make trim`, which writes `trim/codes.csv`, about 15 minutes
 on 8 cores), record the free-running frequency at every code
-(`make trim_curve`, which writes `runs/trim_curve.csv`), or draw the
-datasheet's plots from the last sign-off run (`make plots`, into
-`doc/img`).
+(`make trim_curve`, which writes `runs/trim_curve.csv`), run the block
+benches at the crossings of the specified ranges (`make crossings`, which
+writes `runs/crossings.csv`), run eight mismatch samples at ss_cold and at
+ff_hot (`make mismatch_corners`, which writes `runs/mismatch_corners.csv`),
+draw the datasheet's plots from the last sign-off run (`make plots`, into
+`doc/img`), or the picture of the drawn core (`make layout_png`).
 
 ## 4. Tools
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus
-Verilog (iverilog and vvp) for the real-number model, Python 3.11 with
-numpy and pytest, GNU make and patch, and `signoff`, the sign-off tool
-installed on the machine. `make plots` also needs matplotlib, which CI does
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic
+(which draws the core from layout/kalo_ring.tcl with the kit's device
+generators, and which `signoff` uses with netgen and KLayout for DRC, LVS
+and extraction), Icarus Verilog (iverilog and vvp) for the real-number
+model, Python 3.11 with numpy and pytest, GNU make and patch, and
+`signoff`, the sign-off tool installed on the machine. `make layout_png`
+also needs the klayout module of `$PYTHON_EXE`. `make plots` also needs matplotlib, which CI does
 not use. Only the last line of `signoff run`, SIGNOFF PASS,
 is a sign-off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
@@ -133,11 +140,13 @@ This table lists where each part lives.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: kalo_bias, kalo_stage, kalo_ring, kalo_inject, kalo_combiner, and the top level kalo_tx with its supply decoupling |
+| layout/ | the Magic script that draws kalo_ring with its injection devices, and the generator of its picture |
 | benches/ | ngspice decks and command benches (tx, mismatch, ring, bias_start, bias_trim, inject, model, phase_noise) and the board model |
 | model/ | the real-number model of the transmitter in SystemVerilog and its bench module |
 | kalo/ | the waveform measurement (numpy), the recorded codes, the model runner and the bench helpers |
 | trim/ | the recorded trim sweep and the frequency-against-code curve, their conditions and generators |
-| signoff/ | the locked limits, the configuration and the pending list |
+| corners/ | the configuration of the crossings and the generators of the crossing and corner-mismatch records |
+| signoff/ | the locked limits, the configurations of the transmitter (kalo_tx, kind models) and of the drawn core (kalo_ring, kind analog), and the pending list |
 | tests/ | measurement and model tests, their cases and the planted faults |
 | doc/ | the datasheet (doc/datasheet.rst) with its plots and their generator, block descriptions, the phase-noise estimate, the design review and one note per design failure |
 | runs/ | records of runs that are too long for CI |
