@@ -32,10 +32,16 @@ tail. The high_range pin selects the full tail current or half of it.
                          off chip: 220 nH coil (Q 30), C1, C2, 50 ohm load
 
 The blocks are described in doc/bias.rst, doc/ring.rst and
-doc/combiner.rst. Every circuit figure in this datasheet is from the
-schematic, with junction areas and estimated wire loads. The core is not
-drawn yet, so no figure is from an extracted layout, and there is no
-layout plot.
+doc/combiner.rst, and the drawn core in doc/layout.rst. The core (kalo_ring
+with its eighteen injection devices) is drawn by layout/kalo_ring.tcl and
+every whole-IP figure in this datasheet simulates its capacitance-only
+extraction. kalo_bias, kalo_inject and kalo_combiner are simulated from
+their schematics, with junction areas. Each figure says which.
+
+.. figure:: img/layout.png
+
+   Figure 0. The drawn core, 192.0 by 171.7 um, written by
+   ``make layout_png`` from the GDS of ``signoff extract``.
 
 2. Ports
 ========
@@ -54,10 +60,11 @@ trim4 to trim0 input     starving-current code, trim4 the most significant bit
 rf             output    open drain of the output cascode, to the coil and match
 ============== ========= =====================================================
 
-The reference duty range of 49 to 51 % holds the edge error within
-1 degree at tt (own rows duty49 and duty51 of the ring bench). The range
-of an ordinary clock source, 45 to 55 %, needs a duty-cycle corrector that
-is not built.
+The reference duty range of 49 to 51 % is meant to hold the edge error
+within 1 degree at tt (own rows duty49 and duty51 of the ring bench), but
+the extracted core reads 1.25 and 1.48 degrees there. The range of an
+ordinary clock source, 45 to 55 %, needs a duty-cycle corrector that is not
+built (doc/failures/duty-corrector-residual.rst).
 
 3. Operating conditions
 =======================
@@ -93,7 +100,10 @@ against the code at the three sign-off corners.
 .. figure:: img/trim_curve.png
 
    Figure 1. Free-running ring frequency against trim code, made by
-   ``make trim_curve`` (runs/trim_curve.csv), schematic.
+   ``make trim_curve`` (runs/trim_curve.csv) on the schematic before the
+   core was drawn and before the starving current was scaled by 1.32 for
+   the drawn node load. It shows the shape of the law; the codes below
+   come from the extracted core.
 
 A user finds the code from the pins. Starting at the code recorded for
 the conditions (trim/codes.csv), the code with the smallest 45 MHz
@@ -104,25 +114,26 @@ exactly this procedure. The recorded codes are listed below.
 =============== ======= ==============================
 Conditions      Codes   Free-running detuning
 =============== ======= ==============================
-tt              12, 13  +0.43 and -0.06 %
-ss_cold         26, 27  +1.30 and -0.77 %
-ff_hot          5, 6    -0.02 and -2.68 %
+tt              10, 11  -0.31 and -0.77 %
+ss_cold         29, 30  +0.93 and -0.64 %
+ff_hot          1, 2    +2.93 and +0.21 %
 =============== ======= ==============================
 
-Two crossings of the specified ranges have no code: fast process at
-1.62 V and 85 C, where the ring runs faster than the slowest code allows,
-and fast process at 1.98 V and 85 C with high resistors
-(runs/trim_sweep.md).
+The four crossings of the specified ranges have codes too
+(runs/trim_sweep.md, extracted core): 1 and 2 at fast process, 1.62 V and
+85 C, 22 and 23 at slow process, 1.98 V and -20 C, 9 and 10 at slow
+process with low resistors, and 23 and 24 at fast process with high
+resistors.
 
 5. Performance
 ==============
 
 The table below gives the worst figure of each row at each sign-off
 corner, in the high range unless the row names the low range. Every figure
-comes from the sign-off run of commit 7711089 (``bash .ci/run`` in a
-clean clone, which runs ``signoff run signoff/kalo_tx.toml``) and is
-schematic. The model bench's figures and the plots of figures 2 to 4 come
-from the same run. The bench of
+comes from the sign-off run of commit 730139b (``bash .ci/run`` in a
+clean clone, which runs ``signoff run signoff/kalo_tx.toml``), with the
+drawn core extracted and the other blocks schematic. The model bench's
+figures and the plots of figures 2 to 4 come from the same run. The bench of
 each row is named in parentheses.
 
 =============================================== ============= ============= ============= =====================
@@ -130,36 +141,39 @@ Row (bench)                                     tt            ss_cold       ff_h
 =============================================== ============= ============= ============= =====================
 correct flips of two toggles, each code (tx)    2, low 2      2, low 2      2, low 2      at least 2
 slips over 2 us, both codes (tx)                0, low 0      0, low 0      0, low 0      0
-flip settling to 10 degrees (tx)                15.4 ns,      8.4 ns,       23.9 ns,      at most 50 ns
-                                                low 11.8 ns   low 12.2 ns   low 17.2 ns
-output power, high range (tx)                   -12.21 dBm    -12.33 dBm    -11.94 dBm    at least -14 dBm
-output power, low range (tx)                    -16.17 dBm    -16.37 dBm    -15.88 dBm    at least -20 dBm
-supply power, high range (tx)                   0.807 mW      0.628 mW      1.183 mW      at most 0.9 mW at tt
-supply power, low range (tx)                    0.701 mW      0.541 mW      1.052 mW      stretch 0.35 mW at tt
-45 MHz spur at the load, worse data value (tx)  -53.1 dBc,    -42.8 dBc,    -51.8 dBc,
-                                                low -45.4     low -49.4     low -46.7
-largest device voltage, own row stress (tx)     2.04 V,       2.13 V,       2.18 V,       at most 1.98 V
-                                                low 1.96 V    low 1.76 V    low 2.18 V
-lock range in free-running detuning (ring)      -4.56 to      -3.27 to      -5.68 to
-                                                +2.43 %       +2.80 %       +1.98 %
-lock margin, own row (ring)                     2.0 %         1.5 %         2.0 %         at least 1.0 %
-start from the worst phase, own row (ring)      402 ns        358 ns        313 ns        at most 500 ns
-model against transistors, output power (model) 0.49 dB,      0.49 dB,      0.67 dB,      at most 1 dB
-                                                low 0.04 dB   low 0.01 dB   low 0.12 dB
+flip settling to 10 degrees (tx)                7.1 ns,       9.5 ns,       26.6 ns,      at most 50 ns
+                                                low 16.5 ns   low 16.7 ns   low 22.9 ns
+output power, high range (tx)                   -12.10 dBm    -11.97 dBm    -12.13 dBm    at least -14 dBm
+output power, low range (tx)                    -16.18 dBm    -15.99 dBm    -16.41 dBm    at least -20 dBm
+supply power, high range (tx)                   0.897 mW      0.719 mW      1.263 mW      at most 0.9 mW at tt
+supply power, low range (tx)                    0.790 mW      0.627 mW      1.133 mW      stretch 0.35 mW at tt
+45 MHz spur at the load, worse data value (tx)  -49.9 dBc,    -42.4 dBc,    -46.7 dBc,
+                                                low -43.8     low -43.9     low -44.6
+largest device voltage, own row stress (tx)     2.09 V,       2.02 V,       2.11 V,       at most 1.98 V
+                                                low 1.94 V    low 1.78 V    low 2.11 V
+lock range in free-running detuning (ring)      -5.27 to      -4.14 to      -6.29 to
+                                                +2.69 %       +2.43 %       +2.93 %
+lock margin, own row (ring)                     3.0 %         1.5 %         0.0 %         at least 1.0 %
+start from the worst phase, own row (ring)      380 ns        336 ns        358 ns        at most 500 ns
+model against transistors, output power (model) 0.38 dB,      0.50 dB,      0.50 dB,      at most 1 dB
+                                                low 0.14 dB   low 0.15 dB   low 0.07 dB
 bias core current after a ramp (bias_start)     2.20 uA       1.68 uA       3.00 uA       at least 1.0 uA
 =============================================== ============= ============= ============= =====================
 
 Further rows of the trim, the bias and the injection driver are listed
 in the README with their figures. The stress row misses at every corner
-in the high range, on the output cascode (drain to source, with rf
-swinging above vdd), and at ff_hot in the low range on an injection
-driver (section 10).
+in the high range, at tt and ss_cold on the output cascode (drain to
+source, at a data toggle that meets an rf crest), and at ff_hot in both
+ranges on a latch pfet of the ring (gate to source, from the ring node's
+swing past the rails), see section 10. The high range draws 0.897 mW at
+tt, 0.3 % under the row's 0.9 mW, because the drawn core's node wiring
+needs 1.32 times the starving current (doc/failures/layout-node-load.rst).
 
 .. figure:: img/spectrum.png
 
    Figure 2. Output spectrum in the load at tt, high range, data 0, over
    whole reference cycles of the locked ring (model bench, transistor run,
-   schematic).
+   extracted core).
 
 6. Power by block
 =================
@@ -168,59 +182,63 @@ The model bench's transistor run lays out kalo_tx's blocks with a 0 V
 source in each block's supply and reads the mean power of each over
 0.5 to 0.75 us with data 0. The output stage draws its current from the
 coil, so its power is the rest of the total from the board supply. The
-table gives the power in uW (model bench, schematic).
+table gives the power in uW (model bench, extracted core).
 
 =============================== ====== ======= ====== ======= ======= =======
 Block                           tt     ss_cold ff_hot tt      ss_cold ff_hot
                                 high   high    high   low     low     low
 =============================== ====== ======= ====== ======= ======= =======
-kalo_bias                       147    126     186    147     126     186
-kalo_inject                     9      7       15     9       7       15
-kalo_ring                       292    216     414    291     216     414
-kalo_combiner buffers and logic 102    54      268    99      53      264
-output current through the coil 257    223     301    154     139     174
-total from the board supply     806    627     1183   701     541     1053
+kalo_bias                       146    130     180    146     130     180
+kalo_inject                     13     10      19     13      10      19
+kalo_ring                       369    279     505    369     279     506
+kalo_combiner buffers and logic 112    66      271    109     64      267
+output current through the coil 263    242     291    154     149     162
+total from the board supply     904    725     1267   792     631     1134
 =============================== ====== ======= ====== ======= ======= =======
 
-The high range draws 0.806 mW at tt against the row's 0.9 mW. The low
-range draws 0.701 mW at tt, twice the stretch row's 0.35 mW. At tt
-kalo_bias draws 147 uW against the plan's 60 uW, and kalo_combiner with
-its output current 359 uW against 220 uW. The buffers' power rises about
-five times from ss_cold to ff_hot.
+This run reads 0.904 mW in the high range at tt, and the tx bench, which
+the row power_high reads, 0.897 mW over its longer windows with both data
+values, against the row's 0.9 mW. The low range draws 0.792 mW at tt,
+more than twice the stretch row's 0.35 mW. kalo_ring draws 369 uW at tt,
+1.26 times its draw before the core was drawn, because the starving
+current was raised by 1.32 for the drawn node load. At tt kalo_bias draws
+146 uW against the plan's 60 uW, and kalo_combiner with its output current
+375 uW against 220 uW. The buffers' power rises about four times from
+ss_cold to ff_hot.
 
 7. Mismatch
 ===========
 
 The mismatch bench runs eight fixed-seed samples of the whole IP at tt
-in the high range. Each sample starts at the recorded code, chooses its
+in the high range, with the drawn core extracted. Each sample starts at the recorded code, chooses its
 code from the pins by the procedure of section 4 and is measured with
 data 0 and data 1. Figure 3 shows the edge error and spur of each sample.
 
 ====== ===== ============== =========
 Sample Code  Edge error     Spur
 ====== ===== ============== =========
-1      13    0.47 degrees   -40.0 dBc
-2      11    0.55 degrees   -43.5 dBc
-3      11    0.40 degrees   -47.9 dBc
-4      16    0.78 degrees   -40.3 dBc
-5      16    0.63 degrees   -47.4 dBc
-6      14    0.33 degrees   -46.2 dBc
-7      11    1.78 degrees   -40.6 dBc
-8      14    2.08 degrees   -33.4 dBc
+1      13    1.70 degrees   -49.7 dBc
+2      9     0.77 degrees   -35.8 dBc
+3      9     0.75 degrees   -37.6 dBc
+4      10    0.81 degrees   -41.2 dBc
+5      14    0.31 degrees   -43.4 dBc
+6      14    1.29 degrees   -38.9 dBc
+7      14    1.18 degrees   -41.4 dBc
+8      13    1.44 degrees   -36.4 dBc
 ====== ===== ============== =========
 
-Samples 7 and 8 miss the 1 degree edge row. The search from the pins
-keeps the code with the smallest 45 MHz sideband, which with the buffered
-combiner hardly moves with detuning, so those samples end about 1.5 %
-detuned (doc/failures/mismatch-recorded-code.rst). Every sample meets the
+Samples 1, 6, 7 and 8 miss the 1 degree edge row. The search from the
+pins keeps the code with the smallest 45 MHz sideband, which with the
+buffered combiner hardly moves with detuning, so it does not tell the best
+code (doc/failures/mismatch-recorded-code.rst). Every sample meets the
 -30 dBc spur row, and seven of eight the -36 dBc stretch row.
 
 .. figure:: img/mismatch_edges.png
 
    Figure 3. Edge error and 45 MHz spur of each mismatch sample at tt
-   (mismatch bench, schematic).
+   (mismatch bench, extracted core).
 
-The samples have not been run at ss_cold or ff_hot.
+The samples have not been run at ss_cold or ff_hot (``make mismatch_corners``).
 
 8. Real-number model
 ====================
@@ -257,44 +275,44 @@ operating point with the ring set by .ic, output power over 0.5 to
 of the two powers as pout_error_db (row model_pout, at most 1 dB).
 
 The table lists the parameters and results at each corner and range
-(model bench, block runs schematic, figures from the model and from the
-transistor run).
+(model bench, block runs with the extracted core, figures from the model
+and from the transistor run).
 
 =========================== ======= ======= ======= ======= ======= =======
 Figure                      tt      ss_cold ff_hot  tt      ss_cold ff_hot
                             high    high    high    low     low     low
 =========================== ======= ======= ======= ======= ======= =======
-code                        13      27      5       13      27      5
-d_free (%)                  -0.06   -0.77   -0.02   -0.06   -0.77   -0.02
-walked lock range (%)       -4.56   -3.27   -4.52   -4.56   -3.27   -4.52
-                            to 1.94 to 2.74 to 1.98 to 1.94 to 2.74 to 1.98
-i1, block run (uA)          188.7   185.5   199.4   113.1   109.7   118.3
-h_peak (ohm)                438.5   439.8   436.3   441.3   442.2   440.0
-f_tank (MHz)                407.25  407.25  407.00  407.50  407.50  407.50
-loaded Q                    11.68   11.71   11.63   11.73   11.76   11.71
-output power, model (dBm)   -11.72  -11.84  -11.27  -16.13  -16.37  -15.76
-output power, transistors   -12.20  -12.33  -11.94  -16.17  -16.37  -15.88
-pout_error_db (row 1 dB)    0.49    0.49    0.67    0.04    0.01    0.12
-flip settling, model (ns)   12.8    12.8    11.8    13.5    13.6    13.5
-flip settling, transistors  7.5     6.1     5.8     14.7    12.3    14.6
-pull-in, model (ns)         724     1137    724     724     1137    724
-PRBS rms phase error (deg)  3.01    3.01    3.02    3.00    3.00    3.00
+code                        11      30      2       11      30      2
+d_free (%)                  -0.77   -0.64   +0.21   -0.77   -0.64   +0.21
+walked lock range (%)       -5.27   -4.14   -6.29   -5.27   -4.14   -6.29
+                            to 2.73 to 2.36 to 3.71 to 2.73 to 2.36 to 3.71
+i1, block run (uA)          187.0   193.2   189.5   110.2   112.3   108.0
+h_peak (ohm)                453.6   453.9   451.1   455.1   456.0   452.6
+f_tank (MHz)                409.50  409.75  409.25  409.75  409.75  409.25
+loaded Q                    11.97   11.97   11.92   12.01   12.02   11.95
+output power, model (dBm)   -11.72  -11.46  -11.62  -16.32  -16.14  -16.48
+output power, transistors   -12.10  -11.97  -12.12  -16.18  -15.99  -16.40
+pout_error_db (row 1 dB)    0.38    0.50    0.50    0.14    0.15    0.07
+flip settling, model (ns)   18.8    19.3    18.3    19.4    19.4    18.4
+flip settling, transistors  7.4     7.7     7.3     17.0    17.3    14.5
+pull-in, model (ns)         683     760     498     683     760     498
+PRBS rms phase error (deg)  2.93    2.92    2.93    2.92    2.92    2.94
 =========================== ======= ======= ======= ======= ======= =======
 
-The model reads 0.5 to 0.7 dB above the transistors in the high range and
-within 0.12 dB in the low range. The PRBS row reports the rms phase error
-of the model over 64 bits of a PRBS7 at 120 kbps. It is about 3 degrees at
+The model reads 0.4 to 0.5 dB above the transistors in the high range and
+within 0.15 dB in the low range. The PRBS row reports the rms phase error
+of the model over 64 bits of a PRBS7 at 120 kbps. It is about 2.9 degrees at
 every corner and is set by the flips themselves, during which the
 envelope passes through zero.
 
 .. figure:: img/flip.png
 
    Figure 4. Output and carrier phase at a data toggle, transistors and
-   model, tt, high range (model bench, schematic and model).
+   model, tt, high range (model bench, extracted core and model).
 
 The model's pull-in time uses Adler's equation with the walked lock range
-and reads 0.7 to 1.1 us, while the ring bench's starts settle in 313 to
-402 ns. The injection's phase characteristic is steeper near the lock
+and reads 0.5 to 0.8 us, while the ring bench's starts settle in
+336 to 380 ns. The injection's phase characteristic is steeper near the lock
 point than a sine (doc/phase_noise.rst, section 4), so the model's pull-in
 is conservative. The model takes a flip as an instant reversal of the
 tank's drive, and its settling is compared with the transistors' in the
@@ -304,7 +322,10 @@ table above for information only.
 ==============
 
 The phase noise below is an estimate from .noise on the schematic
-(doc/phase_noise.rst, runs/phase_noise.md, bench phase_noise). ngspice has
+(doc/phase_noise.rst, runs/phase_noise.md, bench phase_noise), recorded
+before the core was drawn, with the schematic's estimate of 10 fF of
+wiring on each ring node and the starving current before its scaling by
+1.32. It has not been run again on the present design. ngspice has
 no periodic noise analysis, so the ring's device noise is taken from
 .noise at frozen crossing states, the bias noise as a common frequency
 noise, and the injection lock as a first-order high-pass of 6.8 to
@@ -330,25 +351,33 @@ up to a few MHz, 22 to 29 dB above the ring's own device noise.
 The items below are not met or not built. Each stands in
 signoff/pending with its reason, and the sign-off run prints them.
 
-- Device voltage (own row stress): 2.04 to 2.18 V against 1.98 V, on the
-  output cascode in the high range at every corner and on an injection
-  driver at ff_hot in the low range.
-- Edge spacing with mismatch: samples 7 and 8 at tt read 1.78 and
-  2.08 degrees against 1 degree (section 7). The spacing is judged on the
-  schematic, while the specification judges it on the extracted core.
-- The drawn core: kalo_ring with its injection devices is not drawn, so
-  nothing is extracted, there is no layout plot, and the planted layout
-  fault does not exist.
-- Mismatch at ss_cold and ff_hot has not been run.
-- Reference duty cycle: 49 to 51 % holds at tt, while 45 to 55 % needs a
-  duty-cycle corrector.
-- Trim: the span is 1.82 to 1.84 : 1 against the own row's 2 : 1, the
-  coarse steps leave up to 2.7 % of detuning at ff_hot, and two crossings
-  of the specified ranges have no code.
+- Device voltage (own row stress): 2.02 to 2.11 V against 1.98 V, on the
+  output cascode at a data toggle in the high range at tt and ss_cold,
+  and on a latch pfet of the ring at ff_hot in both ranges.
+- Edge spacing with mismatch: samples 1, 6, 7 and 8 at tt read 1.18 to
+  1.70 degrees against 1 degree on the extracted core (section 7).
+- Core spacing (own row core_spacing of signoff/kalo_ring.toml): the
+  layout's share of the free-running core's crossing error reads 0.290
+  and 0.646 degrees at tt and ff_hot against 0.25 (doc/layout.rst). The
+  drawn core carries 29 to 32 fF of wiring on each ring node, about three
+  times the schematic's estimate.
+- Mismatch at ss_cold and ff_hot: ``make mismatch_corners`` runs eight
+  samples at each, and has not been run on the extracted core.
+- Reference duty cycle: 49 and 51 % read 1.25 and 1.48 degrees of edge
+  error at tt against 1 degree (own rows duty49 and duty51), and 45 to
+  55 % needs a
+  duty-cycle corrector (doc/failures/duty-corrector-residual.rst).
+- Trim: the span is 1.80 to 1.82 : 1 against the own row's 2 : 1, and the
+  coarse steps leave up to 2.7 % of detuning at ff_hot, where code 1 of
+  the recorded pair sits at the upper end of the lock range (own row
+  lock_margin, 0 % against 1 %).
+- Crossings: every crossing has a pair of codes, but the injection
+  drivers' skew reads 21 and 36 ps at two of them against 12 ps
+  (runs/crossings.md), and the tx bench has not run at the crossings.
 - Bias: kalo_bias settles in 1.8 to 1.9 us after a 100 ns supply ramp
-  against the own row's 1 us, and its replicas shift by 0.11 to 0.18 %
+  against the own row's 1 us, and its replicas shift by 0.13 to 0.15 %
   under the 405 MHz ring load against 0.1 %.
-- Low-range supply power is 0.701 mW at tt against the 0.35 mW stretch
+- Low-range supply power is 0.790 mW at tt against the 0.35 mW stretch
   row.
 
 The phase_noise bench is listed in signoff/kalo_tx.toml but no row reads

@@ -50,3 +50,8 @@ would save about 40 %, which the specification does not allow.
 
 Open. The remaining levers are fewer devices in kalo_bias (its decoder and
 steering switches are most of it) and in the combiner buffers.
+
+With the drawn core's capacitance-only extraction in every whole-IP bench
+(924 capacitors and 314 device fingers in place of 180 devices), the tx
+bench reads 6.0 to 6.7 CPU minutes for each simulated microsecond in the
+sign-off run of commit 730139b, about 40 % more than on the schematic.

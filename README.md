@@ -28,7 +28,7 @@ The top cell kalo_tx has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| ref | input | 45 MHz reference, CMOS levels, duty cycle 49 to 51 % (edge error at most 1 degree at tt, ring bench rows duty49 and duty51) |
+| ref | input | 45 MHz reference, CMOS levels, duty cycle 49 to 51 % (ring bench rows duty49 and duty51, at most 1 degree of edge error at tt, which the extracted core misses) |
 | data | input | BPSK bit, 0 and 1 give carrier phases 180 degrees apart |
 | high_range | input | 1 selects the high range, 0 the low range with half the tail current |
 | trim4 to trim0 | input | starving current code, from trim/codes.csv or the search from the pins below |
@@ -41,15 +41,16 @@ reference. The mismatch bench uses the same procedure.
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 7711089 (`bash
+The figures below come from the sign-off run of commit 730139b (`bash
 .ci/run` on a clean clone with an empty HOME and ../shared beside it,
-5,782 s of wall time on 8 cores, of which 4,427 s in the spec group
-and 1,349 s for the three planted faults, all caught). It ended SIGNOFF
-OPEN: every failed item is listed in `signoff/pending`. Every circuit
-figure is schematic, because the drawn core does not exist yet, and the
+CI_RUN_TEXT). It ended SIGNOFF OPEN: every failed item is listed in
+`signoff/pending`. Every whole-IP figure simulates the drawn core's
+capacitance-only extraction with the schematics of kalo_bias, kalo_inject
+and kalo_combiner; the bias and injection benches are schematic, and the
 model's figures are marked as such. The datasheet (doc/datasheet.rst)
 gives the same results with the power of each block, the mismatch
 samples, the model's parameters and a phase-noise estimate, and its plots.
+The drawn core is described in doc/layout.rst.
 
 The table below gives the worst figure of each row at each corner, high
 range unless the row says otherwise. Rows marked own are the project's own
@@ -59,38 +60,47 @@ rows.
 |---|---|---|---|---|
 | function_tt, function: correct flips of two toggles at each code of the pair (tx) | 2, low range 2 | 2, low range 2 | 2, low range 2 | at least 2 |
 | lock: slips over 2 us at both codes (tx) | 0, low range 0 | 0, low range 0 | 0, low range 0 | 0 |
-| flip_settle (tx) | 15.4 ns, low range 11.8 ns | 8.4 ns, low range 12.2 ns | 23.9 ns, low range 17.2 ns | at most 50 ns |
-| pout_high (tx) | -12.21 dBm | -12.33 dBm | -11.94 dBm | at least -14 dBm |
-| pout_low (tx, low range) | -16.17 dBm | -16.37 dBm | -15.88 dBm | at least -20 dBm |
-| power_high (tx) | 0.807 mW | 0.628 mW | 1.183 mW | at most 0.9 mW at tt |
-| power_low_stretch (tx, low range) | 0.701 mW | 0.541 mW | 1.052 mW | at most 0.35 mW at tt, stretch |
-| spur at the load, worse data value (tx) | -53.1 dBc, low range -45.4 dBc | -42.8 dBc, low range -49.4 dBc | -51.8 dBc, low range -46.7 dBc | |
-| edge_spacing, 8 mismatch samples (mismatch) | 0.33 to 2.08 degrees, 6 samples within 0.78 | | | at most 1.0 degree |
-| spur, 8 mismatch samples (mismatch) | -47.9 to -33.4 dBc | | | at most -30 dBc (stretch -36) |
-| stress, own (tx) | 2.04 V, low range 1.96 V | 2.13 V, low range 1.76 V | 2.18 V, low range 2.18 V | at most 1.98 V |
+| flip_settle (tx) | 7.1 ns, low range 16.5 ns | 9.5 ns, low range 16.7 ns | 26.6 ns, low range 22.9 ns | at most 50 ns |
+| pout_high (tx) | -12.10 dBm | -11.97 dBm | -12.13 dBm | at least -14 dBm |
+| pout_low (tx, low range) | -16.18 dBm | -15.99 dBm | -16.41 dBm | at least -20 dBm |
+| power_high (tx) | 0.897 mW | 0.719 mW | 1.263 mW | at most 0.9 mW at tt |
+| power_low_stretch (tx, low range) | 0.790 mW | 0.627 mW | 1.133 mW | at most 0.35 mW at tt, stretch |
+| spur at the load, worse data value (tx) | -49.9 dBc, low range -43.8 dBc | -42.4 dBc, low range -43.9 dBc | -46.7 dBc, low range -44.6 dBc | |
+| edge_spacing, 8 mismatch samples (mismatch) | 0.31 to 1.70 degrees, 4 samples within 0.81 | | | at most 1.0 degree |
+| spur, 8 mismatch samples (mismatch) | -49.7 to -35.8 dBc | | | at most -30 dBc (stretch -36) |
+| stress, own (tx) | 2.09 V, low range 1.94 V | 2.02 V, low range 1.78 V | 2.11 V, low range 2.11 V | at most 1.98 V |
 | bias_startup (bias_start, 100 ns and 1 ms ramps) | 2.20 uA | 1.68 uA | 3.00 uA | at least 1.0 uA |
-| bias_settle, own (bias_start) | 1865 ns | 1791 ns | 1823 ns | at most 1000 ns |
-| vbias_ripple, own (bias_start) | 0.18 % | 0.11 % | 0.13 % | at most 0.1 % |
-| lock range in free-running detuning (ring) | -4.56 to +2.43 % | -3.27 to +2.80 % | -5.68 to +1.98 % | |
-| lock_margin, own (ring) | 2.0 % | 1.5 % | 2.0 % | at least 1.0 % |
-| edge error at the first code, 50 % duty (ring) | 0.35 degrees | 1.09 degrees | 0.50 degrees | |
-| duty49, duty51, own (ring) | 0.60, 0.65 degrees | | | at most 1.0 degree at tt |
-| start_phase, own (ring) | 402 ns | 358 ns | 313 ns | at most 500 ns |
-| trim_settle, own (bias_trim) | 345 ns | 346 ns | 343 ns | at most 500 ns |
-| trim_step_middle, trim_step_outer, own (bias_trim) | 0.59, 3.04 % | 0.59, 3.06 % | 0.59, 3.01 % | at most 0.8 and 3.6 % |
-| trim_span, own (bias_trim) | 1.84 : 1 | 1.84 : 1 | 1.82 : 1 | at least 2 : 1 |
+| bias_settle, own (bias_start) | 1895 ns | 1819 ns | 1855 ns | at most 1000 ns |
+| vbias_ripple, own (bias_start) | 0.15 % | 0.14 % | 0.13 % | at most 0.1 % |
+| lock range in free-running detuning (ring) | -5.27 to +2.69 % | -4.14 to +2.43 % | -6.29 to +2.93 % | |
+| lock_margin, own (ring) | 3.0 % | 1.5 % | 0.0 % | at least 1.0 % |
+| edge error at the first code, 50 % duty (ring) | 0.82 degrees | 1.52 degrees | 0.75 degrees | |
+| duty49, duty51, own (ring) | 1.25, 1.48 degrees | | | at most 1.0 degree at tt |
+| start_phase, own (ring) | 380 ns | 336 ns | 358 ns | at most 500 ns |
+| trim_settle, own (bias_trim) | 395 ns | 396 ns | 398 ns | at most 500 ns |
+| trim_step_middle, trim_step_outer, own (bias_trim) | 0.58, 2.97 % | 0.58, 2.99 % | 0.57, 2.95 % | at most 0.8 and 3.6 % |
+| trim_span, own (bias_trim) | 1.81 : 1 | 1.82 : 1 | 1.80 : 1 | at least 2 : 1 |
 | inject_skew, own (inject) | 1.6 ps | 11.2 ps | 8.6 ps | at most 12 ps |
-| model_pout: model against transistors, output power (model) | 0.49 dB, low range 0.04 dB | 0.49 dB, low range 0.01 dB | 0.67 dB, low range 0.12 dB | within 1 dB |
-| pout_model_high, pout_model_low, own: model output power (model) | -11.72 dBm, low range -16.13 dBm | -11.84 dBm, low range -16.37 dBm | -11.27 dBm, low range -15.76 dBm | at least -14 and -20 dBm |
-| prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 3.01 deg, low range 3.00 deg | 3.01 deg, low range 3.00 deg | 3.02 deg, low range 3.00 deg | reported |
+| model_pout: model against transistors, output power (model) | 0.38 dB, low range 0.14 dB | 0.50 dB, low range 0.15 dB | 0.50 dB, low range 0.07 dB | within 1 dB |
+| pout_model_high, pout_model_low, own: model output power (model) | -11.72 dBm, low range -16.32 dBm | -11.46 dBm, low range -16.14 dBm | -11.62 dBm, low range -16.48 dBm | at least -14 and -20 dBm |
+| prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 2.93 deg, low range 2.92 deg | 2.92 deg, low range 2.92 deg | 2.93 deg, low range 2.94 deg | reported |
 
-The recorded codes are 12 and 13 at tt, 26 and 27 at ss_cold and 5 and 6
-at ff_hot (trim/codes.csv, runs/trim_sweep.md).
+The recorded codes, found on the extracted core, are 10 and 11 at tt, 29
+and 30 at ss_cold and 1 and 2 at ff_hot (trim/codes.csv,
+runs/trim_sweep.md), and every crossing of the specified ranges has a
+pair too.
 
-The whole-IP transients cost 4.2 to 4.7 CPU minutes for each simulated
-microsecond (tx bench, cpu_min_per_us), about four times the budget of 1
-(doc/failures/whole-ip-cpu.rst), a mismatch sample 16.4 to 20.1 CPU
-minutes and a model bench run 12.4 to 14.2 CPU minutes. The phase_noise
+The drawn core (signoff/kalo_ring.toml) passes DRC (KLayout deck and
+Magic's full rules) and LVS (180 devices, 24 ports), covers 32,990 um2
+(192.0 by 171.7 um) and carries 3,937 fF of wiring. Its own row
+core_spacing reads 0.290, 0.209 and 0.646 degrees at tt, ss_cold and
+ff_hot against 0.25, and the planted layout fault
+(tests/faults/ring_layout_open.patch) is caught by LVS.
+
+The whole-IP transients cost 6.0 to 6.7 CPU minutes for each simulated
+microsecond (tx bench, cpu_min_per_us), about six times the budget of 1
+(doc/failures/whole-ip-cpu.rst), a mismatch sample 26.1 to 29.9 CPU
+minutes and a model bench run 16.2 to 18.7 CPU minutes. The phase_noise
 bench is not run by the sign-off, because no row reads it; its estimate is
 recorded in runs/phase_noise.md.
 
@@ -153,30 +163,45 @@ This table lists where each part lives.
 
 ## 6. Status
 
-Every block is transistors on the schematic, and the whole transmitter
-locks and flips phase at tt, ss_cold and ff_hot in both ranges (tx bench,
-rows function_tt and function). The real-number model agrees with the
-transistors' output power within 0.67 dB at every corner in both ranges
-(row model_pout), and the datasheet is written. Nothing is drawn yet, so
-every circuit figure above is schematic. What is not met, or not built, is listed with its reason in
-`signoff/pending`, which `make test` prints after the sign-off. The largest
-misses are listed below.
+Every block is transistors, and the core (kalo_ring with its eighteen
+injection devices) is drawn by layout/kalo_ring.tcl, DRC clean and LVS
+matched (signoff/kalo_ring.toml). Every whole-IP bench simulates its
+capacitance-only extraction with the other blocks' schematics, and the
+whole transmitter locks and flips phase at tt, ss_cold and ff_hot in both
+ranges (tx bench, rows function_tt and function). The real-number model
+agrees with the transistors' output power within 0.50 dB at every
+corner in both ranges (row model_pout). What is not met, or not built, is
+listed with its reason in `signoff/pending`, which `make test` prints
+after the sign-off. The largest misses are listed below.
 
-- Mismatch samples 7 and 8 at tt read 1.78 and 2.08 degrees of edge
-  error: the search from the pins kept the code with the smallest 45 MHz
-  sideband, which left the ring about 1.5 % detuned. With the buffered
-  combiner the sideband hardly moves with detuning, so it no longer tells
-  the best code (doc/failures/mismatch-recorded-code.rst).
-- The output cascode sees 2.04 to 2.18 V from drain to source in the high
-  range, against 1.98 V (own row stress), and an injection driver 2.18 V
-  at ff_hot in the low range.
+- The drawn core carries 29 to 32 fF of wiring on each ring node against
+  the 10 fF that the schematic's estimate held, so the starving current
+  was raised by 1.32 and the high range now draws 0.897 mW at tt, 0.3 %
+  under the limit of 0.9 mW (doc/failures/layout-node-load.rst). Its own
+  row core_spacing misses at tt and ff_hot (doc/layout.rst).
+- Mismatch samples 1, 6, 7 and 8 at tt read 1.70, 1.29, 1.18 and
+  1.44 degrees of edge error on the extracted core, against 1 degree. The
+  search from the pins keeps the code with the smallest 45 MHz sideband,
+  which hardly moves with detuning, so it does not tell the best code
+  (doc/failures/mismatch-recorded-code.rst).
+- The output cascode sees 2.09 V at tt and 2.02 V at ss_cold at a data
+  toggle in the high range, and a ring latch 2.11 V at ff_hot in both
+  ranges, against 1.98 V (own row stress).
 - At ss_cold and ff_hot the recorded pairs lie in coarse trim steps, so one
-  code of each sits up to 2.7 % from the best point, and two crossings of
-  the specification's ranges have no code at all (runs/trim_sweep.md).
-- kalo_bias takes 1.8 to 1.9 us to settle after a supply ramp against 1 us,
-  and its supply power is 148 uW at tt against a budget of 60 uW
-  (doc/bias.rst).
-- A whole-IP transient costs 4.2 to 4.7 CPU minutes for each simulated
-  microsecond against a budget of 1 (doc/failures/whole-ip-cpu.rst), so
-  CI takes about 96 minutes of wall time on 8 cores against the
-  30 that the specification aims at.
+  code of a pair can sit up to 2.7 % from the best point
+  (runs/trim_sweep.md); at ff_hot code 1 sits at the upper end of the lock
+  range (own row lock_margin, 0 % against 1 %). The injection drivers'
+  skew misses at two crossings (runs/crossings.md).
+- kalo_bias takes about 2 us to settle after a supply ramp against 1 us
+  (doc/bias.rst). At 49 and 51 % reference duty the ring's edge error
+  reads 1.25 and 1.48 degrees at tt on the extracted core (own rows duty49
+  and duty51), and the range of 45 to 55 % waits for a duty-cycle
+  corrector, because the first design left too much skew
+  (doc/failures/duty-corrector-residual.rst).
+- A whole-IP transient with the extracted core costs 6.0 to 6.7 CPU minutes
+  for each simulated microsecond against a budget of 1
+  (doc/failures/whole-ip-cpu.rst), so CI takes CI_TIME_TEXT of wall time on
+  8 cores against the 30 minutes that the specification aims at. The
+  drawn core added its own configuration (DRC, LVS, extraction and the
+  ring_core row, about 2 minutes) and raised the whole-IP benches' cost by
+  about 40 %.
