@@ -43,8 +43,13 @@ reference. The mismatch bench uses the same procedure.
 
 The figures below come from the sign-off run of commit 730139b (`bash
 .ci/run` on a clean clone with an empty HOME and ../shared beside it,
-CI_RUN_TEXT). It ended SIGNOFF OPEN: every failed item is listed in
-`signoff/pending`. Every whole-IP figure simulates the drawn core's
+about 8,770 s of wall time on 8 cores, of which 6,443 s in the spec
+group of kalo_tx and 2,104 s for its three planted faults, all caught).
+It ended SIGNOFF FAIL for kalo_tx, because three own rows that the
+schematic had met missed on the extracted core (duty49, duty51 and
+lock_margin); they were then added to `signoff/pending`, and every other
+failed item was listed there already. signoff/kalo_ring.toml ended
+SIGNOFF OPEN, with its layout fault caught. Every whole-IP figure simulates the drawn core's
 capacitance-only extraction with the schematics of kalo_bias, kalo_inject
 and kalo_combiner; the bias and injection benches are schematic, and the
 model's figures are marked as such. The datasheet (doc/datasheet.rst)
@@ -200,7 +205,7 @@ after the sign-off. The largest misses are listed below.
   (doc/failures/duty-corrector-residual.rst).
 - A whole-IP transient with the extracted core costs 6.0 to 6.7 CPU minutes
   for each simulated microsecond against a budget of 1
-  (doc/failures/whole-ip-cpu.rst), so CI takes CI_TIME_TEXT of wall time on
+  (doc/failures/whole-ip-cpu.rst), so CI takes about 146 minutes of wall time on
   8 cores against the 30 minutes that the specification aims at. The
   drawn core added its own configuration (DRC, LVS, extraction and the
   ring_core row, about 2 minutes) and raised the whole-IP benches' cost by
