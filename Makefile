@@ -11,7 +11,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout_png tests test signoff tx ring mismatch model bias_start bias_trim inject phase_noise trim clean
+.PHONY: all build layout layout_png tests test signoff tx ring mismatch model bias_start bias_trim inject phase_noise ring_ramp trim clean
 
 all: build
 
@@ -63,7 +63,7 @@ signoff:
 
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing, for example make tx CORNER=ss_cold
-ring bias_start bias_trim inject phase_noise:
+ring ring_ramp bias_start bias_trim inject phase_noise:
 	signoff sim signoff/kalo_tx.toml $@ --corner $(CORNER) --out build/sim-$@-$(CORNER)
 
 RANGE ?= 1

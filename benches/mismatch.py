@@ -15,14 +15,17 @@ REF_HZ = 45e6
 TMAX   = 50e-12
 
 # ---------------------------------------------------------------- schedule
+# The ring starts near its lock point, so the first probe opens 0.3 us in.
 # A probe is a code step, a short settle and a short window. The search
 # from the pins takes at most four probes, the first at the recorded code.
-START       = 0.5e-6
-PROBE       = 0.3e-6
-PROBE_SLEW  = 0.25e-6
+# The measured windows open at least SETTLE after the last code step, the
+# time in which the bias settles to 0.1 % (row trim_settle).
+START       = 0.3e-6
+PROBE       = 0.2e-6
+PROBE_SLEW  = 0.2e-6
 SETTLE      = 0.5e-6
-MEASURE     = 0.5e-6
-DATA_SETTLE = 0.2e-6
+MEASURE     = 0.3e-6
+DATA_SETTLE = 0.1e-6
 PROBES      = 4
 
 RING_NODES = [f"p{k}" for k in range(9)] + [f"n{k}" for k in range(9)]
@@ -63,6 +66,7 @@ class Sample:
             handle.write(deck(conditions, code))
         self.pipe = spice.Pipe(path, os.path.join(self.folder, "ngspice.log"))
         self.now = 0.0
+        self.stepped = -SETTLE
         self.code = code
         self.count = 0
 
@@ -73,6 +77,7 @@ class Sample:
     def set_code(self, code):
         pins.set_code(self.pipe, code, self.conditions.vdd)
         self.code = code
+        self.stepped = self.now
 
     def window(self, duration):
         """Waveforms of the last `duration` seconds, with their reference edges."""
@@ -161,7 +166,9 @@ def main():
     code, probes = search(sample, recorded)
     if code != sample.code:
         sample.set_code(code)
-    sample.advance(SETTLE + MEASURE)
+    if sample.stepped + SETTLE > sample.now:
+        sample.advance(sample.stepped + SETTLE - sample.now)
+    sample.advance(MEASURE)
     data_zero = measure_state(sample)
 
     # the other data value drives the other leg of the combiner

@@ -30,14 +30,14 @@ COMB_WINDOW = (0.42e-6, 0.6e-6)
 COMB_AGREEMENT = 0.02
 
 # ---------------------------------------------------------------- transistor run
-# The run starts from the bias's operating point with the ring set by .ic,
-# as the tx bench does. Output power is read once the ring has locked, and
-# one data toggle follows for the settling comparison.
+# The run starts from the bias's operating point with the ring set by .ic
+# near its lock point, as the tx bench does. Output power is read once the
+# ring has locked, and one data toggle follows for the settling comparison.
 TMAX       = 50e-12
-POUT_WINDOW = (0.5e-6, 0.75e-6)
-TOGGLE     = 0.75e-6
-STOP       = 0.9e-6
-KEEP_FROM  = 0.4e-6          # waveform kept for the datasheet plots
+POUT_WINDOW = (0.3e-6, 0.55e-6)
+TOGGLE     = 0.55e-6
+STOP       = 0.7e-6
+KEEP_FROM  = 0.25e-6         # waveform kept for the datasheet plots
 
 TOP_NETS = ["vdd_die", "vss_die", "ref", "data", "high_range"] + TRIM_PINS + ["rf_die"]
 BLOCKS   = ["xbias", "xinject", "xring", "xcomb"]
@@ -172,11 +172,12 @@ def lock_parameters(conditions, code):
     The lock range is walked both ways from the code as the ring bench
     walks it, on the coarse time step."""
     d_code = ring.detuning_of(ring.free_mhz(conditions, code))
-    walked = []
-    high = ring.walk(conditions, code, d_code, 1, ring.LAG_GUESS, walked)
-    low = ring.walk(conditions, code, d_code, -1, ring.LAG_GUESS, walked)
+    walked_up, walked_down = [], []
+    high, low = spice.concurrently(
+        lambda: ring.walk(conditions, code, d_code, 1, ring.LAG_GUESS, walked_up),
+        lambda: ring.walk(conditions, code, d_code, -1, ring.LAG_GUESS, walked_down))
     print("* lock-range walk: " + ", ".join(f"{d:+.2f} % {'locked' if locked else 'slips'}"
-                                           for d, locked in walked))
+                                           for d, locked in walked_up + walked_down))
     return d_code, low, high
 
 
@@ -279,11 +280,12 @@ def main():
     high_range = int(conditions.param("high_range"))
     first, _ = codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
 
-    # block runs for the model's parameters
-    tank = tank_parameters(conditions, first, high_range)
-    current = combiner_current(conditions, first, high_range)
-    d_code, lock_low, lock_high = lock_parameters(conditions, first)
-    blocks_cpu = cpu_minutes()
+    # block runs for the model's parameters, and the transistors beside them
+    tank, current, (d_code, lock_low, lock_high), tx = spice.concurrently(
+        lambda: tank_parameters(conditions, first, high_range),
+        lambda: combiner_current(conditions, first, high_range),
+        lambda: lock_parameters(conditions, first),
+        lambda: transistor_run(conditions, first, high_range))
 
     # the model
     # Adler's equation is symmetric, so the model takes the detuning from
@@ -298,9 +300,6 @@ def main():
     if predicted["locked"] != 1:
         raise measure.MeasureError(f"the model does not lock at code {first} "
                                    f"(d_free {d_code:+.2f} %, lock range {lock_low:+.2f} to {lock_high:+.2f} %)")
-
-    # the transistors
-    tx = transistor_run(conditions, first, high_range)
 
     print(f"code = {first}")
     print(f"d_free_pct = {d_code:.3f}")
@@ -329,7 +328,6 @@ def main():
     if tx["slips"] != 0:
         raise measure.MeasureError("the transistors slip in the power window, so the powers are not compared")
     print(f"pout_error_db = {abs(predicted['pout_dbm'] - tx['pout']):.3f}")
-    print(f"cpu_blocks_min = {blocks_cpu:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from kalo import codes, measure, pins, rawfile, spice  # noqa: E402
+from kalo.pins import LAG_GUESS, ic_levels, slot_for  # noqa: E402,F401
 
 REF_MHZ = 45.0
 PERIOD = 1e-6 / REF_MHZ
@@ -36,7 +37,6 @@ JUMP_PCT = 2.0               # first step of the lock-range walk
 STEP_PCT = 1.5
 REFINE_PCT = 0.5
 WALK_LIMIT_PCT = 7.0
-LAG_GUESS = 190.0            # lock point near the best detuning
 LOCK_SPREAD_DEG = 2.0        # largest lag spread of a locked window
 SETTLE_DEG = 10.0 / 9        # 10 degrees of carrier
 START_CHUNK = 50e-9
@@ -57,24 +57,6 @@ FREE_RING = "\n".join(
     + [f"x{k} vdd vss vbn vbp p{(k - 1) % STAGES} n{(k - 1) % STAGES} p{k} n{k} vss vdd vss vdd kalo_stage"
        for k in range(STAGES)]
     + [".ends ring_free"])
-
-
-def ic_levels(slot, vdd):
-    """Alternating ring levels that put the next transition at slot."""
-    stage = slot % STAGES
-    rising = (slot < STAGES) == (stage % 2 == 0)
-    levels = {}
-    for offset in range(STAGES):
-        high = (offset % 2 == 1) == rising
-        k = (stage + offset) % STAGES
-        levels[f"p{k}"] = vdd if high else 0.0
-        levels[f"n{k}"] = 0.0 if high else vdd
-    return levels
-
-
-def slot_for(lag):
-    """.ic slot whose first p0 - n0 rise lags the first reference edge by lag."""
-    return round(18 - (lag + 360 * 0.1) / 20) % 18
 
 
 def pin_ramp(name, node, level, vdd):
@@ -274,7 +256,8 @@ def walk(conditions, code, d_code, direction, lag, table):
     Returns the last locked d_free to within REFINE_PCT. The walk only tells
     lock from slip, so it runs on the coarse time step, and it starts from
     the ring state of the lag found in the locked run at the code."""
-    session = Session(conditions, f"walk{code}", code, locked=True, slot=slot_for(lag), tmax=TMAX_COARSE)
+    name = f"walk{code}{'up' if direction > 0 else 'down'}"
+    session = Session(conditions, name, code, locked=True, slot=slot_for(lag), tmax=TMAX_COARSE)
     if not acquire(session):
         raise measure.MeasureError(f"ring does not lock at code {code}")
     f_free = REF_MHZ / (1 + d_code / 100)
@@ -369,31 +352,37 @@ def locked_figures(conditions, code, d_code, duty=False):
 
 
 def recorded(conditions, pair=None):
+    """Figures of the recorded pair. Runs that need nothing from each other
+    go at once: the two free-running codes, the two locked codes, and then
+    the two walks with the three starts."""
     first, second = pair or codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
-    d_free = {code: detuning_of(free_mhz(conditions, code)) for code in (first, second)}
+    mhz = spice.concurrently(lambda: free_mhz(conditions, first), lambda: free_mhz(conditions, second))
+    d_free = {code: detuning_of(value) for code, value in zip((first, second), mhz)}
 
-    results = locked_figures(conditions, first, d_free[first], duty=True)
-    other = locked_figures(conditions, second, d_free[second])
+    results, other = spice.concurrently(lambda: locked_figures(conditions, first, d_free[first], duty=True),
+                                        lambda: locked_figures(conditions, second, d_free[second]))
 
     # the slower code walks up, the faster one down
     slow, fast = sorted((first, second), key=lambda code: -d_free[code])
     lag = {first: results["code"]["lag"], second: other["code"]["lag"]}
-    walked = []
-    high = walk(conditions, slow, d_free[slow], 1, lag[slow], walked)
-    low = walk(conditions, fast, d_free[fast], -1, lag[fast], walked)
+    walked_up, walked_down = [], []
+    worst = slot_for(lag[first] + 180.0)
+    slots = ((worst - 2) % 18, worst, (worst + 2) % 18)
+    high, low, *settled = spice.concurrently(
+        lambda: walk(conditions, slow, d_free[slow], 1, lag[slow], walked_up),
+        lambda: walk(conditions, fast, d_free[fast], -1, lag[fast], walked_down),
+        *[lambda slot=slot: start_time(conditions, first, slot) for slot in slots])
     margin = min(min(d_free[code] - low, high - d_free[code]) for code in (first, second))
-    return first, second, d_free, results, other, walked, low, high, margin
+    starts = dict(zip(slots, settled))
+    return first, second, d_free, results, other, walked_up + walked_down, low, high, margin, starts
 
 
-def starts(conditions, code, lag):
-    """Start times from ring states near the one opposite the lock point."""
-    worst = slot_for(lag + 180.0)
-    times = {}
-    for slot in ((worst - 2) % 18, worst, (worst + 2) % 18):
-        session = Session(conditions, f"start{slot}", code, locked=True, slot=slot, tmax=TMAX_COARSE)
-        times[slot] = settle_time(session, START_LIMIT)
-        session.close()
-    return times
+def start_time(conditions, code, slot):
+    """Start time from one ring state; the states lie near the one opposite the lock point."""
+    session = Session(conditions, f"start{slot}", code, locked=True, slot=slot, tmax=TMAX_COARSE)
+    settled = settle_time(session, START_LIMIT)
+    session.close()
+    return settled
 
 
 def ramp_start(conditions, code):
@@ -404,7 +393,7 @@ def ramp_start(conditions, code):
 
 
 def main_recorded(conditions, pair=None):
-    first, second, d_free, results, other, walked, low, high, margin = recorded(conditions, pair)
+    first, second, d_free, results, other, walked, low, high, margin, times = recorded(conditions, pair)
     at_code = results["code"]
 
     print(f"code = {first}")
@@ -442,7 +431,6 @@ def main_recorded(conditions, pair=None):
     print("* lock-range walk: " + ", ".join(f"{d:+.2f} % {'locked' if locked else 'slips'}"
                                            for d, locked in walked))
 
-    times = starts(conditions, first, at_code["lag"])
     for slot, settled in times.items():
         print(f"* start from slot {slot}: " + (f"{settled * 1e9:.1f} ns" if settled is not None
                                                else f"not settled in {START_LIMIT * 1e9:.0f} ns"))
@@ -450,11 +438,14 @@ def main_recorded(conditions, pair=None):
         raise measure.MeasureError(f"a start did not settle within {START_LIMIT * 1e9:.0f} ns")
     print(f"start_phase_ns = {max(times.values()) * 1e9:.1f}")
 
+
+def main_ramp(conditions):
+    first, _ = codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
     settled = ramp_start(conditions, first)
+    print(f"code = {first}")
     if settled is None:
-        print(f"* no settled lock within {RAMP_LIMIT * 1e6:.1f} us of the supply ramp")
-    else:
-        print(f"start_ramp_ns = {settled * 1e9:.1f}")
+        raise measure.MeasureError(f"no settled lock within {RAMP_LIMIT * 1e6:.1f} us of the supply ramp")
+    print(f"start_ramp_ns = {settled * 1e9:.1f}")
 
 
 # ---------------------------------------------------------------- trim sweep
@@ -546,11 +537,14 @@ def main_sweep(conditions):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true", help="find the codes that straddle the best point")
+    parser.add_argument("--ramp", action="store_true", help="lock time after a supply ramp at the recorded code")
     parser.add_argument("--codes", type=int, nargs=2, help="run this pair instead of the recorded one")
     arguments = parser.parse_args()
     conditions = spice.Signoff()
     if arguments.sweep:
         main_sweep(conditions)
+    elif arguments.ramp:
+        main_ramp(conditions)
     else:
         main_recorded(conditions, arguments.codes)
     print(f"cpu_min = {cpu_minutes():.2f}")

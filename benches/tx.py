@@ -15,17 +15,18 @@ REF_HZ = 45e6
 TMAX   = 50e-12
 
 # ---------------------------------------------------------------- schedule
-# The run starts from the bias's operating point with the ring set by .ic,
-# so the first window opens 0.5 us in. Both codes of the recorded pair get
-# a 2 us lock window and two data toggles. The pins step to the other code
-# after the first pair of toggles.
-LOCK_FIRST   = (0.5e-6, 2.5e-6)
-TOGGLES      = (2.5e-6, 2.9e-6)
-DATA_ONE     = (2.6e-6, 2.88e-6)
-CODE_STEP    = 3.2e-6
-LOCK_OTHER   = (3.7e-6, 5.7e-6)
-TOGGLES_LATE = (5.7e-6, 6.1e-6)
-STOP         = 6.4e-6
+# Each code of the recorded pair has its own run, and the two go at once.
+# A run starts from the bias's operating point with the ring set by .ic
+# near its lock point, so its lock window opens 0.3 us in. The 2 us window
+# is counted on the ring itself, whose phase the two data toggles near its
+# end leave alone. The toggles fall half a reference period after a rising
+# reference edge, where a toggle meets an rf crest and stresses the output
+# cascode most (doc/failures/comb-flip-charge-sharing.rst).
+LOCK      = (0.3e-6, 2.3e-6)
+TOGGLES   = (1.7e-6, 2.1e-6)
+DATA_ZERO = (0.3e-6, 1.7e-6)
+DATA_ONE  = (1.75e-6, 2.09e-6)
+STOP      = 2.3e-6
 
 TRIM_PINS  = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 RING_NODES = [f"p{k}" for k in range(9)] + [f"n{k}" for k in range(9)]
@@ -59,12 +60,12 @@ def saved_nets(devices):
     return [".save " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]
 
 
-def deck(conditions, first, second, high_range, saves):
+def deck(conditions, code, high_range, saves):
     vdd = conditions.vdd
     period = 1.0 / REF_HZ
-    data = [0, (TOGGLES[0], 1), (TOGGLES[1], 0), (TOGGLES_LATE[0], 1), (TOGGLES_LATE[1], 0)]
+    data = [0, (TOGGLES[0], 1), (TOGGLES[1], 0)]
     lines = [
-        f"* kalo_tx whole-IP bench, codes {first} and {second}, high_range {high_range}",
+        f"* kalo_tx whole-IP bench, code {code}, high_range {high_range}",
         conditions.includes(),
         "",
         "* board, supply and die",
@@ -79,8 +80,8 @@ def deck(conditions, first, second, high_range, saves):
         pin_source("data", "data", data, vdd),
         pin_source("hr", "high_range", [high_range], vdd),
     ]
-    for pin, bit, other in zip(TRIM_PINS, codes.bits(first), codes.bits(second)):
-        lines.append(pin_source(pin, pin, [bit, (CODE_STEP, other)], vdd))
+    for pin, bit in zip(TRIM_PINS, codes.bits(code)):
+        lines.append(pin_source(pin, pin, [bit], vdd))
     lines += [
         "",
         "* saving every vector of the run would take several GB",
@@ -96,16 +97,38 @@ def deck(conditions, first, second, high_range, saves):
     return "\n".join(lines) + "\n"
 
 
-def simulate(conditions, first, second, high_range, devices):
-    folder = os.path.join(conditions.dir, "run")
+def simulate(conditions, code, high_range, saves):
+    folder = os.path.join(conditions.dir, f"code{code}")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tx.sp")
     with open(path, "w") as handle:
-        handle.write(deck(conditions, first, second, high_range, saved_nets(devices)))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        handle.write(deck(conditions, code, high_range, saves))
     spice.run_batch(path, os.path.join(folder, "ngspice.log"))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return folder, used
+    return os.path.join(folder, "tx.raw")
+
+
+def figures(conditions, raw, devices):
+    """Lock, flips, output, supply and stress of one run."""
+    waves = rawfile.read(raw)
+    time = waves["time"]
+    edges = measure.reference_edges(time, rawfile.lookup(waves, "ref"), conditions.vdd)
+    out = rawfile.lookup(waves, "out")
+    data = rawfile.lookup(waves, "data")
+    supply = (rawfile.lookup(waves, "board_vdd"), rawfile.lookup(waves, "i(vsup)"))
+    stage0 = rawfile.lookup(waves, "xdut.p0") - rawfile.lookup(waves, "xdut.n0")
+    windows = (DATA_ZERO, DATA_ONE)
+    flips, settle = measure.flips_and_settle(time, out, data, edges, conditions.vdd, TOGGLES, STOP)
+    vstress, device, pair = stress.vstress_max(waves, devices)
+    os.remove(raw)
+    return dict(
+        slips=measure.slips(time, stage0, edges, *LOCK, order=1),
+        flips=flips,
+        settle=settle,
+        pout=[measure.pout_dbm(time, out, edges, *window) for window in windows],
+        spur=[measure.spur_dbc(time, out, edges, *window) for window in windows],
+        power=[measure.pdd_mw(time, *supply, *window) for window in windows],
+        stress=(vstress, device, pair),
+    )
 
 
 def main():
@@ -113,44 +136,25 @@ def main():
     high_range = int(conditions.param("high_range"))
     first, second = codes.lookup(conditions.process, conditions.vdd, conditions.temp, conditions.res)
     devices = ip_devices(conditions)
-    folder, cpu_seconds = simulate(conditions, first, second, high_range, devices)
+    saves = saved_nets(devices)
+    raws = spice.concurrently(lambda: simulate(conditions, first, high_range, saves),
+                              lambda: simulate(conditions, second, high_range, saves))
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    runs = [figures(conditions, raw, devices) for raw in raws]
 
-    raw = os.path.join(folder, "tx.raw")
-    waves = rawfile.read(raw)
-    time = waves["time"]
-    edges = measure.reference_edges(time, rawfile.lookup(waves, "ref"), conditions.vdd)
-    out = rawfile.lookup(waves, "out")
-    data = rawfile.lookup(waves, "data")
-    supply = (rawfile.lookup(waves, "board_vdd"), rawfile.lookup(waves, "i(vsup)"))
-
-    # lock at both codes
-    slips_first = measure.slips(time, out, edges, *LOCK_FIRST)
-    slips_other = measure.slips(time, out, edges, *LOCK_OTHER)
-
-    # output, spur and supply on both data values
-    pout = [measure.pout_dbm(time, out, edges, *window) for window in (LOCK_FIRST, DATA_ONE)]
-    spur = [measure.spur_dbc(time, out, edges, *window) for window in (LOCK_FIRST, DATA_ONE)]
-    power = [measure.pdd_mw(time, *supply, *window) for window in (LOCK_FIRST, DATA_ONE)]
-
-    # flips at both codes; each settle window ends before the next event
-    flips_first, settle_first = measure.flips_and_settle(
-        time, out, data, edges, conditions.vdd, TOGGLES, CODE_STEP, ends=[TOGGLES[1], CODE_STEP])
-    flips_other, settle_other = measure.flips_and_settle(
-        time, out, data, edges, conditions.vdd, TOGGLES_LATE, STOP, ends=[TOGGLES_LATE[1], STOP])
-
-    # stress over every device of the IP and the whole run
-    vstress, device, pair = stress.vstress_max(waves, devices)
-    os.remove(raw)
+    # output, spur and supply of the first code, on both data values
+    pout, spur, power = runs[0]["pout"], runs[0]["spur"], runs[0]["power"]
+    vstress, device, pair = max((run["stress"] for run in runs), key=lambda item: item[0])
 
     print(f"code = {first}")
     print(f"code_other = {second}")
-    print(f"slips_code = {slips_first}")
-    print(f"slips_code_other = {slips_other}")
-    print(f"slips = {measure.worse([slips_first, slips_other])}")
-    print(f"flips_code = {flips_first}")
-    print(f"flips_code_other = {flips_other}")
-    print(f"flips = {measure.worse([flips_first, flips_other], larger_is_worse=False)}")
-    print(f"settle_ns = {measure.worse([settle_first, settle_other]):.3f}")
+    print(f"slips_code = {runs[0]['slips']}")
+    print(f"slips_code_other = {runs[1]['slips']}")
+    print(f"slips = {measure.worse([run['slips'] for run in runs])}")
+    print(f"flips_code = {runs[0]['flips']}")
+    print(f"flips_code_other = {runs[1]['flips']}")
+    print(f"flips = {measure.worse([run['flips'] for run in runs], larger_is_worse=False)}")
+    print(f"settle_ns = {measure.worse([run['settle'] for run in runs]):.3f}")
     print(f"pout_data0_dbm = {pout[0]:.3f}")
     print(f"pout_data1_dbm = {pout[1]:.3f}")
     print(f"pout_dbm = {measure.worse(pout, larger_is_worse=False):.3f}")
@@ -160,7 +164,7 @@ def main():
     print(f"pdd_mw = {measure.worse(power):.4f}")
     print(f"vstress_max = {vstress:.4f}")
     print(f"* worst stress on {device} ({pair})")
-    print(f"cpu_min_per_us = {cpu_seconds / 60 / (STOP * 1e6):.3f}")
+    print(f"cpu_min_per_us = {cpu_seconds / 60 / (2 * STOP * 1e6):.3f}")
     return 0
 
 

@@ -268,11 +268,12 @@ h_peak, f_tank, Q   board model and kalo_combiner at its    first-order envelope
 The tank is a first-order complex envelope driven by h_peak i1, whose
 sign follows the data bit, so output power, flip settling and the phase
 error over a record follow from it. The ring phase follows Adler's
-equation against the reference. The bench then runs the whole IP on
-transistors for 0.9 us at the same code and range (start from the bias's
-operating point with the ring set by .ic, output power over 0.5 to
-0.75 us, one data toggle at 0.75 us), and prints the absolute difference
-of the two powers as pout_error_db (row model_pout, at most 1 dB).
+equation against the reference. Beside the block runs, the bench runs the
+whole IP on transistors for 0.7 us at the same code and range (start from
+the bias's operating point with the ring set by .ic near its lock point,
+output power over 0.3 to 0.55 us, one data toggle at 0.55 us), and prints
+the absolute difference of the two powers as pout_error_db (row
+model_pout, at most 1 dB).
 
 The table lists the parameters and results at each corner and range
 (model bench, block runs with the extracted core, figures from the model

@@ -220,7 +220,7 @@ findings keep the numbers of that review.
      - ``kalo_bias`` cut to 114 devices. ``.option klu``, on-die
        decoupling in ``kalo_tx``, lead loss in the board model, and every
        whole-IP bench starts from the bias's operating point with the ring
-       set by ``.ic`` and opens its windows at 0.5 us.
+       set by ``.ic`` near its lock point and opens its windows at 0.3 us.
      - tx and mismatch benches in ``signoff/kalo_tx.toml`` at every corner
        (cpu_min_per_us and cpu_min printed). Own row bias_settle on
        bias_start for the start from a ramp.

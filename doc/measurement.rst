@@ -137,6 +137,14 @@ returns at least 1 when any phase in the window lies more than 90 degrees
 whose phase swings inside every reference cycle reads 0 as long as the swing
 stays within 90 degrees.
 
+The tx bench counts slips on the ring's stage-0 difference v(p0) - v(n0),
+whose phase does not flip with the data, so the data toggles can lie inside
+the 2 us lock window. The ring runs at the reference frequency, so with
+``order=1`` each reference cycle must hold exactly one rising crossing, and
+the ring phase is read in carrier degrees, nine for each degree of the
+ring, because the combiner's output follows nine times the ring's phase. A
+ring that loses one carrier cycle moves by 40 degrees and reads 1.
+
 6. Phase flips and settling
 ===========================
 
@@ -298,6 +306,11 @@ fails when ngspice is not installed. The cases and the tests of
 |                          | and with crossings on the reference edges, 2 for  |                                           |
 |                          | one extra carrier cycle, at least 1 for a drift   |                                           |
 |                          | of 0.1 % either way over 2 us without a turn      |                                           |
++--------------------------+---------------------------------------------------+-------------------------------------------+
+| slips on a ring node     | 0 for a locked square wave at 45 MHz, at least 1  | ``test_slips_ring_difference_*``,         |
+| (order 1)                | for a drift of 0.12 % either way and for a 42     | ``test_slips_ring_phase_step_*``,         |
+|                          | degree ring step; read as a carrier it fails      | ``test_cycle_phase_rejects_other_orders`` |
+|                          | every cycle; orders other than 1 and 9 fail       |                                           |
 +--------------------------+---------------------------------------------------+-------------------------------------------+
 | pdd_mw                   | 1.8 mW from an ngspice run, 0.9 mW on an uneven   | ``test_ngspice_supply_*``, ``test_pdd_*`` |
 |                          | grid, a wrong current sign fails                  |                                           |

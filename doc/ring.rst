@@ -88,7 +88,10 @@ and the reference are driven through 1 kohm with edges of about 1 ns. Every
 run starts from the bias's operating point at its code, with the ring nodes
 set by .ic to alternating levels. The reference is made from an integrated
 frequency so that its frequency and duty can be changed between the stops
-of one transient. The runs and what they give are listed below.
+of one transient. The runs and what they give are listed below. Runs that
+need nothing from each other are started at once, one ngspice process
+each: the two free-running codes, then the two locked codes, then the two
+walks with the three starts.
 
 =============================== ========= ===================================================
 Run                             Step      Figures
@@ -103,8 +106,11 @@ lock-range walk from each code  200 ps    reference stepped outward (2 %, then 1
                                           steps) until the ring slips, then refined to 0.5 %
 worst-phase starts              200 ps    three .ic states 140, 180 and 220 degrees from
                                           the lock point
-supply ramp                     200 ps    100 ns ramp, no .ic
 =============================== ========= ===================================================
+
+The start from a 100 ns supply ramp, with no .ic, is bench ``ring_ramp``
+(``ring.py --ramp``, ``make ring_ramp``). No row reads it, so the
+sign-off does not run it.
 
 Each figure of a locked run is the mean over four reference cycles. The
 first window of a locked run ends once the lag holds still, but never

@@ -202,30 +202,37 @@ def _rising_zero_crossings(t, vout, t0, t1):
     return times[(times >= t0) & (times <= t1)]
 
 
-def cycle_phase(t, vout, edges, t0, t1):
+def cycle_phase(t, vout, edges, t0, t1, order=CARRIER_ORDER):
     """Carrier phase at each rising zero crossing, degrees, unwrapped.
 
-    The phase is that of the crossing against nine times the reference,
-    taken from the reference edges on either side of the crossing.
+    The phase is that of the crossing against order times the reference,
+    taken from the reference edges on either side of the crossing, and is
+    given in carrier degrees. A wave at the reference frequency (order 1),
+    such as a ring node, gives nine carrier degrees for each of its own.
     """
     t, vout = _check_wave(t, vout)
     t0, t1 = _check_window(t, t0, t1)
     edges = _check_edges(edges)
+    if order not in (1, CARRIER_ORDER):
+        raise MeasureError(f"a wave at {order} times the reference is neither ring nor carrier")
     times = _rising_zero_crossings(t, vout, t0, t1)
     times = times[(times >= edges[0]) & (times < edges[-1])]
     index = np.searchsorted(edges, times, side="right") - 1
     fraction = (times - edges[index]) / (edges[index + 1] - edges[index])
-    phases = 360.0 * np.mod(CARRIER_ORDER * fraction, 1.0)
+    phases = 360.0 * np.mod(order * fraction, 1.0)
     if phases.size:
         phases = np.unwrap(phases, period=360.0)
-    return times, phases
+    return times, phases * CARRIER_ORDER / order
 
 
-def slips(t, vout, edges, t0, t1):
-    """Reference cycles without exactly nine carrier cycles, plus full phase turns.
+def slips(t, vout, edges, t0, t1, order=CARRIER_ORDER):
+    """Reference cycles without exactly order cycles of the wave, plus full
+    turns of the carrier phase.
 
-    A phase that wanders more than 90 degrees from its mean reads at least 1,
-    so a slow drift that never completes a turn is not taken for a lock.
+    A carrier phase that wanders more than 90 degrees from its mean reads at
+    least 1, so a slow drift that never completes a turn is not taken for a
+    lock. With order 1 the wave is a ring node at the reference frequency,
+    whose phase is read in carrier degrees.
     """
     t, vout = _check_wave(t, vout)
     t0, t1 = _check_window(t, t0, t1)
@@ -236,10 +243,11 @@ def slips(t, vout, edges, t0, t1):
     # Count in cycles shifted half a carrier period away from the mean
     # crossing, so that a crossing that sits on a reference edge is not
     # counted in alternate cycles.
-    _, phases = cycle_phase(t, vout, window, start, stop)
+    _, phases = cycle_phase(t, vout, window, start, stop, order)
     shift = 0.0
     if phases.size:
-        shift = np.mod(circular_mean(phases) + 180.0, 360.0) / 360.0 / CARRIER_ORDER
+        own = phases * order / CARRIER_ORDER
+        shift = np.mod(circular_mean(own) + 180.0, 360.0) / 360.0 / order
     periods = np.diff(window)
     bounds = window + shift * np.concatenate((periods, periods[-1:]))
     if bounds[-1] > stop:
@@ -252,7 +260,7 @@ def slips(t, vout, edges, t0, t1):
     inside = times[(times >= bounds[0]) & (times < bounds[-1])]
     counts = np.bincount(np.searchsorted(bounds, inside, side="right") - 1,
                          minlength=bounds.size)[:bounds.size - 1]
-    count = int(np.count_nonzero(counts != CARRIER_ORDER))
+    count = int(np.count_nonzero(counts != order))
 
     # full turns and wander
     if phases.size:

@@ -29,11 +29,30 @@ def set_code(pipe, code, vdd):
         pipe.alter(f"v{pin}", bit * vdd)
 
 
-def ring_start(vdd, prefix="xdut."):
-    """Alternating levels around the ring, a defined start that is never the metastable one."""
-    levels = []
-    for k in range(9):
-        high = k % 2 == 0
-        levels.append(f"v({prefix}p{k})={vdd if high else 0.0:.3f}")
-        levels.append(f"v({prefix}n{k})={0.0 if high else vdd:.3f}")
-    return ".ic " + " ".join(levels)
+LAG_GUESS = 190.0            # lock point near the best detuning, degrees
+STAGES    = 9
+
+
+def ic_levels(slot, vdd):
+    """Alternating ring levels that put the next transition at slot."""
+    stage = slot % STAGES
+    rising = (slot < STAGES) == (stage % 2 == 0)
+    levels = {}
+    for offset in range(STAGES):
+        high = (offset % 2 == 1) == rising
+        k = (stage + offset) % STAGES
+        levels[f"p{k}"] = vdd if high else 0.0
+        levels[f"n{k}"] = 0.0 if high else vdd
+    return levels
+
+
+def slot_for(lag):
+    """.ic slot whose first p0 - n0 rise lags the first reference edge by lag."""
+    return round(18 - (lag + 360 * 0.1) / 20) % 18
+
+
+def ring_start(vdd, prefix="xdut.", lag=LAG_GUESS):
+    """Alternating levels around the ring with the next transition near the lock
+    point, a defined start that is never the metastable one."""
+    levels = ic_levels(slot_for(lag), vdd)
+    return ".ic " + " ".join(f"v({prefix}{node})={level:.3f}" for node, level in levels.items())

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from kalo.measure import MeasureError
 
@@ -70,6 +71,16 @@ def run_batch(deck_path, log_path):
         raise MeasureError(f"ngspice exited {result.returncode}, see {log_path}")
     check_log(text, log_path)
     return text
+
+
+def concurrently(*jobs):
+    """Results of independent simulations run at once, one ngspice process each.
+
+    Every job runs to its end before the first failure is raised, so no
+    ngspice process is left behind."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def check_log(text, where):

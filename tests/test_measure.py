@@ -518,6 +518,53 @@ def test_slips_locked_phase_swing():
     assert measure.slips(t, vout, edges, 50e-9, 2.05e-6) == 0
 
 
+def ring_difference(t, frequency=F_REF, phase_deg=0.0):
+    """A ring stage's p - n difference at the reference frequency: a square
+    wave between -VDD and +VDD."""
+    cycles = frequency * (t - 3e-9) - phase_deg / 360.0
+    return VDD * np.tanh(20 * np.sin(2 * np.pi * cycles))
+
+
+def test_slips_ring_difference_locked():
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    assert measure.slips(t, ring_difference(t, phase_deg=130.0), edges, 50e-9, 2.05e-6, order=1) == 0
+
+
+def test_slips_ring_difference_read_as_carrier_fails():
+    # the same ring wave counted against nine cycles fails every reference cycle
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    window = edges[(edges >= 50e-9) & (edges <= 2.05e-6)]
+    assert measure.slips(t, ring_difference(t), edges, 50e-9, 2.05e-6) == window.size - 1
+
+
+@pytest.mark.parametrize("detuning", [-0.0012, 0.0012])
+def test_slips_ring_difference_detuned(detuning):
+    # 0.12 % of 45 MHz over 2 us drifts 39 ring degrees, 350 carrier degrees
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    wave = ring_difference(t, frequency=F_REF * (1 + detuning))
+    _, phases = measure.cycle_phase(t, wave, edges, 50e-9, 2.05e-6, order=1)
+    assert 300 < np.ptp(phases) < 400
+    assert measure.slips(t, wave, edges, 50e-9, 2.05e-6, order=1) >= 1
+
+
+def test_slips_ring_phase_step_of_one_carrier_cycle():
+    # a 42 degree step of the ring is one carrier cycle lost, and 15 degrees more
+    t = time_grid(2.1e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    phase = np.where(t < 1e-6, 0.0, 42.0)
+    assert measure.slips(t, ring_difference(t, phase_deg=phase), edges, 50e-9, 2.05e-6, order=1) >= 1
+
+
+def test_cycle_phase_rejects_other_orders():
+    t = time_grid(0.3e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    with pytest.raises(MeasureError):
+        measure.cycle_phase(t, ring_difference(t), edges, 50e-9, 0.25e-6, order=3)
+
+
 # ---------------------------------------------------------------- supply power
 
 def test_pdd_known_power_on_uneven_grid():

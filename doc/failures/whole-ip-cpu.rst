@@ -48,8 +48,30 @@ would save about 40 %, which the specification does not allow.
 4. Fix
 ======
 
-Open. The remaining levers are fewer devices in kalo_bias (its decoder and
-steering switches are most of it) and in the combiner buffers.
+Open for the budget. The remaining levers are fewer devices in kalo_bias
+(its decoder and steering switches are most of it), in the combiner
+buffers, and fewer device fingers in the drawn core.
+
+The sign-off of commit 730139b took about 8,770 s on 8 cores, past the
+7,200 s in which CI must finish: 6,443 s for the rows and 2,104 s for the
+planted faults, because the fault on the range switch reruns the model
+bench at each corner on two cores. The benches were then shortened and
+their independent runs set side by side:
+
+- tx: each code of the pair has its own 2.3 us run, and the two run at
+  once. The lock window is counted on the ring's stage-0 difference, so
+  the data toggles lie inside it, and the ring starts near its lock point,
+  so the window opens at 0.3 us. The bench simulates 4.6 us in place of
+  6.4 us.
+- mismatch: the ring starts near its lock point, probes settle for 0.2 us
+  and read 0.2 us, and the measured windows are 0.3 us and open at least
+  0.5 us after the last code step. A sample simulates at most 2.9 us in
+  place of 4.15 us.
+- model: the tank, the combiner current, the lock range and the transistor
+  run go at once, and the two lock-range walks run side by side.
+- ring: the free-running codes, the locked codes, and the walks with the
+  starts run side by side, and the supply-ramp start became its own bench
+  (``ring_ramp``), which no row reads.
 
 With the drawn core's capacitance-only extraction in every whole-IP bench
 (924 capacitors and 314 device fingers in place of 180 devices), the tx
