@@ -130,7 +130,7 @@ resistors.
 
 The table below gives the worst figure of each row at each sign-off
 corner, in the high range unless the row names the low range. Every figure
-comes from the sign-off run of commit 730139b (``bash .ci/run`` in a
+comes from the sign-off run of commit 2372ce8 (``bash .ci/run`` in a
 clean clone, which runs ``signoff run signoff/kalo_tx.toml``), with the
 drawn core extracted and the other blocks schematic. The model bench's
 figures and the plots of figures 2 to 4 come from the same run. The bench of
@@ -143,20 +143,20 @@ correct flips of two toggles, each code (tx)    2, low 2      2, low 2      2, l
 slips over 2 us, both codes (tx)                0, low 0      0, low 0      0, low 0      0
 flip settling to 10 degrees (tx)                7.1 ns,       9.5 ns,       26.6 ns,      at most 50 ns
                                                 low 16.5 ns   low 16.7 ns   low 22.9 ns
-output power, high range (tx)                   -12.10 dBm    -11.97 dBm    -12.13 dBm    at least -14 dBm
-output power, low range (tx)                    -16.18 dBm    -15.99 dBm    -16.41 dBm    at least -20 dBm
-supply power, high range (tx)                   0.897 mW      0.719 mW      1.263 mW      at most 0.9 mW at tt
+output power, high range (tx)                   -12.10 dBm    -11.97 dBm    -12.12 dBm    at least -14 dBm
+output power, low range (tx)                    -16.18 dBm    -15.99 dBm    -16.40 dBm    at least -20 dBm
+supply power, high range (tx)                   0.896 mW      0.719 mW      1.263 mW      at most 0.9 mW at tt
 supply power, low range (tx)                    0.790 mW      0.627 mW      1.133 mW      stretch 0.35 mW at tt
-45 MHz spur at the load, worse data value (tx)  -49.9 dBc,    -42.4 dBc,    -46.7 dBc,
-                                                low -43.8     low -43.9     low -44.6
-largest device voltage, own row stress (tx)     2.09 V,       2.02 V,       2.11 V,       at most 1.98 V
+45 MHz spur at the load, worse data value (tx)  -49.8 dBc,    -42.4 dBc,    -46.8 dBc,
+                                                low -44.0     low -43.9     low -44.6
+largest device voltage, own row stress (tx)     2.10 V,       1.99 V,       2.11 V,       at most 1.98 V
                                                 low 1.94 V    low 1.78 V    low 2.11 V
 lock range in free-running detuning (ring)      -5.27 to      -4.14 to      -6.29 to
                                                 +2.69 %       +2.43 %       +2.93 %
 lock margin, own row (ring)                     3.0 %         1.5 %         0.0 %         at least 1.0 %
 start from the worst phase, own row (ring)      380 ns        336 ns        358 ns        at most 500 ns
-model against transistors, output power (model) 0.38 dB,      0.50 dB,      0.50 dB,      at most 1 dB
-                                                low 0.14 dB   low 0.15 dB   low 0.07 dB
+model against transistors, output power (model) 0.38 dB,      0.50 dB,      0.49 dB,      at most 1 dB
+                                                low 0.15 dB   low 0.15 dB   low 0.09 dB
 bias core current after a ramp (bias_start)     2.20 uA       1.68 uA       3.00 uA       at least 1.0 uA
 =============================================== ============= ============= ============= =====================
 
@@ -165,8 +165,8 @@ in the README with their figures. The stress row misses at every corner
 in the high range, at tt and ss_cold on the output cascode (drain to
 source, at a data toggle that meets an rf crest), and at ff_hot in both
 ranges on a latch pfet of the ring (gate to source, from the ring node's
-swing past the rails), see section 10. The high range draws 0.897 mW at
-tt, 0.3 % under the row's 0.9 mW, because the drawn core's node wiring
+swing past the rails), see section 10. The high range draws 0.896 mW at
+tt, 0.4 % under the row's 0.9 mW, because the drawn core's node wiring
 needs 1.32 times the starving current (doc/failures/layout-node-load.rst).
 
 .. figure:: img/spectrum.png
@@ -180,7 +180,7 @@ needs 1.32 times the starving current (doc/failures/layout-node-load.rst).
 
 The model bench's transistor run lays out kalo_tx's blocks with a 0 V
 source in each block's supply and reads the mean power of each over
-0.5 to 0.75 us with data 0. The output stage draws its current from the
+0.3 to 0.55 us with data 0. The output stage draws its current from the
 coil, so its power is the rest of the total from the board supply. The
 table gives the power in uW (model bench, extracted core).
 
@@ -191,13 +191,13 @@ Block                           tt     ss_cold ff_hot tt      ss_cold ff_hot
 kalo_bias                       146    130     180    146     130     180
 kalo_inject                     13     10      19     13      10      19
 kalo_ring                       369    279     505    369     279     506
-kalo_combiner buffers and logic 112    66      271    109     64      267
+kalo_combiner buffers and logic 112    65      271    109     64      267
 output current through the coil 263    242     291    154     149     162
-total from the board supply     904    725     1267   792     631     1134
+total from the board supply     904    725     1266   792     631     1134
 =============================== ====== ======= ====== ======= ======= =======
 
 This run reads 0.904 mW in the high range at tt, and the tx bench, which
-the row power_high reads, 0.897 mW over its longer windows with both data
+the row power_high reads, 0.896 mW over its longer windows with both data
 values, against the row's 0.9 mW. The low range draws 0.792 mW at tt,
 more than twice the stretch row's 0.35 mW. kalo_ring draws 369 uW at tt,
 1.26 times its draw before the core was drawn, because the starving
@@ -217,21 +217,21 @@ data 0 and data 1. Figure 3 shows the edge error and spur of each sample.
 ====== ===== ============== =========
 Sample Code  Edge error     Spur
 ====== ===== ============== =========
-1      13    1.70 degrees   -49.7 dBc
+1      11    0.74 degrees   -50.8 dBc
 2      9     0.77 degrees   -35.8 dBc
-3      9     0.75 degrees   -37.6 dBc
-4      10    0.81 degrees   -41.2 dBc
-5      14    0.31 degrees   -43.4 dBc
+3      10    1.21 degrees   -36.7 dBc
+4      12    0.53 degrees   -41.3 dBc
+5      14    0.31 degrees   -43.3 dBc
 6      14    1.29 degrees   -38.9 dBc
 7      14    1.18 degrees   -41.4 dBc
-8      13    1.44 degrees   -36.4 dBc
+8      12    1.50 degrees   -34.5 dBc
 ====== ===== ============== =========
 
-Samples 1, 6, 7 and 8 miss the 1 degree edge row. The search from the
+Samples 3, 6, 7 and 8 miss the 1 degree edge row. The search from the
 pins keeps the code with the smallest 45 MHz sideband, which with the
 buffered combiner hardly moves with detuning, so it does not tell the best
 code (doc/failures/mismatch-recorded-code.rst). Every sample meets the
--30 dBc spur row, and seven of eight the -36 dBc stretch row.
+-30 dBc spur row, and six of eight the -36 dBc stretch row.
 
 .. figure:: img/mismatch_edges.png
 
@@ -292,8 +292,8 @@ h_peak (ohm)                453.6   453.9   451.1   455.1   456.0   452.6
 f_tank (MHz)                409.50  409.75  409.25  409.75  409.75  409.25
 loaded Q                    11.97   11.97   11.92   12.01   12.02   11.95
 output power, model (dBm)   -11.72  -11.46  -11.62  -16.32  -16.14  -16.48
-output power, transistors   -12.10  -11.97  -12.12  -16.18  -15.99  -16.40
-pout_error_db (row 1 dB)    0.38    0.50    0.50    0.14    0.15    0.07
+output power, transistors   -12.10  -11.97  -12.11  -16.17  -15.99  -16.39
+pout_error_db (row 1 dB)    0.38    0.50    0.49    0.15    0.15    0.09
 flip settling, model (ns)   18.8    19.3    18.3    19.4    19.4    18.4
 flip settling, transistors  7.4     7.7     7.3     17.0    17.3    14.5
 pull-in, model (ns)         683     760     498     683     760     498
@@ -352,11 +352,11 @@ up to a few MHz, 22 to 29 dB above the ring's own device noise.
 The items below are not met or not built. Each stands in
 signoff/pending with its reason, and the sign-off run prints them.
 
-- Device voltage (own row stress): 2.02 to 2.11 V against 1.98 V, on the
+- Device voltage (own row stress): 1.99 to 2.11 V against 1.98 V, on the
   output cascode at a data toggle in the high range at tt and ss_cold,
   and on a latch pfet of the ring at ff_hot in both ranges.
-- Edge spacing with mismatch: samples 1, 6, 7 and 8 at tt read 1.18 to
-  1.70 degrees against 1 degree on the extracted core (section 7).
+- Edge spacing with mismatch: samples 3, 6, 7 and 8 at tt read 1.18 to
+  1.50 degrees against 1 degree on the extracted core (section 7).
 - Core spacing (own row core_spacing of signoff/kalo_ring.toml): the
   layout's share of the free-running core's crossing error reads 0.290
   and 0.646 degrees at tt and ff_hot against 0.25 (doc/layout.rst). The

@@ -137,36 +137,37 @@ of trim/sweep.toml and writes trim/codes.csv.
 5. Results
 ==========
 
-The figures below come from the ring bench in the clean-clone run of
-.ci/run on the schematic, at the recorded codes (trim/codes.csv), with the
-limiters at 0.2 of the stage current. The first code is the one nearer the
-best point.
+The figures below come from the ring bench in the sign-off run of commit
+2372ce8 (``bash .ci/run`` in a clean clone), with the drawn core extracted
+and the other blocks schematic, at the recorded codes (trim/codes.csv).
+The first code is the one nearer the best point.
 
 =============================================== ========== ========== ========== =============
 Figure                                          tt         ss_cold    ff_hot     Limit
 =============================================== ========== ========== ========== =============
-codes (first, other)                            13, 12     27, 26     5, 6
-d_free of the codes (%)                         -0.06,     -0.77,     -0.02,
-                                                +0.43      +1.30      -2.68
-lock range in d_free (%)                        -4.56 to   -3.27 to   -5.68 to
-                                                +2.43      +2.80      +1.98
-lock_margin_pct                                 2.0        1.5        2.0        at least 1.0
-edge error at the first code (degrees)          0.35       1.09       0.50
-edge error at the other code (degrees)          0.51       1.11       2.68
-single-ended error at the first code (degrees)  2.61       4.31       1.86
-edge error at 49 and 51 % duty (degrees)        0.60, 0.65 1.75, 1.90 1.01, 0.99 at most 1.0 at tt
-edge slope above, below (degrees per 1 %)       0.63, 0.60 0.60, 1.42 0.60, 0.55
-start_phase_ns                                  402        358        313        at most 500
+codes (first, other)                            11, 10     30, 29     2, 1
+d_free of the codes (%)                         -0.77,     -0.64,     +0.21,
+                                                -0.31      +0.93      +2.93
+lock range in d_free (%)                        -5.27 to   -4.14 to   -6.29 to
+                                                +2.69      +2.43      +2.93
+lock_margin_pct                                 3.0        1.5        0.0        at least 1.0
+edge error at the first code (degrees)          0.82       1.52       0.75
+edge error at the other code (degrees)          0.43       1.15       2.23
+single-ended error at the first code (degrees)  4.06       5.63       2.18
+edge error at 49 and 51 % duty (degrees)        1.25, 1.48 2.24, 2.50 0.97, 1.11 at most 1.0 at tt
+edge slope above, below (degrees per 1 %)       0.03, 0.80 0.74, 1.43 0.43, 0.29
+start_phase_ns                                  380        336        358        at most 500
 =============================================== ========== ========== ========== =============
 
 6. Open items
 =============
 
-A duty range of 45 to 55 % needs a duty-cycle corrector in kalo_inject,
-and at ss_cold the duty points read 1.75 and 1.90 degrees. The floor of
-the injected stage at the best point (0.35 degrees at tt) is just over the
-0.3 degree budget of the edge row. At ff_hot the other code sits 2.7 %
-from the best point, in a coarse step of the trim law, and reads 2.68
-degrees. The bench costs about 20 CPU minutes for each corner against
-about 5, most of it in the two lock-range walks, the 50 ps locked run at
-the first code and the supply-ramp start.
+A duty range of 45 to 55 % needs a duty-cycle corrector in kalo_inject.
+On the extracted core the duty rows miss at tt (1.25 and 1.48 degrees),
+and at ss_cold the duty points read 2.24 and 2.50 degrees
+(doc/failures/extracted-core-rows.rst). At ff_hot the other code sits
+2.7 % from the best point, in a coarse step of the trim law, at the upper
+end of the lock range, and reads 2.23 degrees. The bench costs about 25 CPU minutes for each corner against
+about 5, most of it in the two lock-range walks and the 50 ps locked run at
+the first code, and its side-by-side runs take about 15 minutes of wall
+time.

@@ -54,9 +54,9 @@ buffers, and fewer device fingers in the drawn core.
 
 The sign-off of commit 730139b took about 8,770 s on 8 cores, past the
 7,200 s in which CI must finish: 6,443 s for the rows and 2,104 s for the
-planted faults, because the fault on the range switch reruns the model
-bench at each corner on two cores. The benches were then shortened and
-their independent runs set side by side:
+planted faults, where the fault on the range switch reran the model bench
+(about 17 minutes) at each corner, the third after the first two. The
+benches were then shortened and their independent runs set side by side:
 
 - tx: each code of the pair has its own 2.3 us run, and the two run at
   once. The lock window is counted on the ring's stage-0 difference, so
@@ -72,6 +72,13 @@ their independent runs set side by side:
 - ring: the free-running codes, the locked codes, and the walks with the
   starts run side by side, and the supply-ramp start became its own bench
   (``ring_ramp``), which no row reads.
+
+The sign-off of commit 2372ce8 then took 5,199 s on 8 cores, 4,407 s for
+the rows and 712 s for the faults, with the same figures within a few
+hundredths of a dB and a few mV, except where a window or the search moved:
+the mismatch samples' chosen codes and edge errors, and the stress at the
+data toggles. A whole-IP transient read 6.6 to 7.4 CPU minutes for each
+simulated microsecond with eight benches sharing the cores.
 
 With the drawn core's capacitance-only extraction in every whole-IP bench
 (924 capacitors and 314 device fingers in place of 180 devices), the tx

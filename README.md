@@ -41,15 +41,13 @@ reference. The mismatch bench uses the same procedure.
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 730139b (`bash
+The figures below come from the sign-off run of commit 2372ce8 (`bash
 .ci/run` on a clean clone with an empty HOME and ../shared beside it,
-about 8,770 s of wall time on 8 cores, of which 6,443 s in the spec
-group of kalo_tx and 2,104 s for its three planted faults, all caught).
-It ended SIGNOFF FAIL for kalo_tx, because three own rows that the
-schematic had met missed on the extracted core (duty49, duty51 and
-lock_margin); they were then added to `signoff/pending`, and every other
-failed item was listed there already. signoff/kalo_ring.toml ended
-SIGNOFF OPEN, with its layout fault caught. Every whole-IP figure simulates the drawn core's
+5,199 s of wall time on 8 cores, of which 4,407 s in the spec group of
+kalo_tx and 712 s for its three planted faults, all caught). It ended
+SIGNOFF OPEN for both configurations: every failed item is listed in
+`signoff/pending`, and the layout fault of signoff/kalo_ring.toml was
+caught too. Every whole-IP figure simulates the drawn core's
 capacitance-only extraction with the schematics of kalo_bias, kalo_inject
 and kalo_combiner; the bias and injection benches are schematic, and the
 model's figures are marked as such. The datasheet (doc/datasheet.rst)
@@ -66,14 +64,14 @@ rows.
 | function_tt, function: correct flips of two toggles at each code of the pair (tx) | 2, low range 2 | 2, low range 2 | 2, low range 2 | at least 2 |
 | lock: slips over 2 us at both codes (tx) | 0, low range 0 | 0, low range 0 | 0, low range 0 | 0 |
 | flip_settle (tx) | 7.1 ns, low range 16.5 ns | 9.5 ns, low range 16.7 ns | 26.6 ns, low range 22.9 ns | at most 50 ns |
-| pout_high (tx) | -12.10 dBm | -11.97 dBm | -12.13 dBm | at least -14 dBm |
-| pout_low (tx, low range) | -16.18 dBm | -15.99 dBm | -16.41 dBm | at least -20 dBm |
-| power_high (tx) | 0.897 mW | 0.719 mW | 1.263 mW | at most 0.9 mW at tt |
+| pout_high (tx) | -12.10 dBm | -11.97 dBm | -12.12 dBm | at least -14 dBm |
+| pout_low (tx, low range) | -16.18 dBm | -15.99 dBm | -16.40 dBm | at least -20 dBm |
+| power_high (tx) | 0.896 mW | 0.719 mW | 1.263 mW | at most 0.9 mW at tt |
 | power_low_stretch (tx, low range) | 0.790 mW | 0.627 mW | 1.133 mW | at most 0.35 mW at tt, stretch |
-| spur at the load, worse data value (tx) | -49.9 dBc, low range -43.8 dBc | -42.4 dBc, low range -43.9 dBc | -46.7 dBc, low range -44.6 dBc | |
-| edge_spacing, 8 mismatch samples (mismatch) | 0.31 to 1.70 degrees, 4 samples within 0.81 | | | at most 1.0 degree |
-| spur, 8 mismatch samples (mismatch) | -49.7 to -35.8 dBc | | | at most -30 dBc (stretch -36) |
-| stress, own (tx) | 2.09 V, low range 1.94 V | 2.02 V, low range 1.78 V | 2.11 V, low range 2.11 V | at most 1.98 V |
+| spur at the load, worse data value (tx) | -49.8 dBc, low range -44.0 dBc | -42.4 dBc, low range -43.9 dBc | -46.8 dBc, low range -44.6 dBc | |
+| edge_spacing, 8 mismatch samples (mismatch) | 0.31 to 1.50 degrees, 4 samples within 0.78 | | | at most 1.0 degree |
+| spur, 8 mismatch samples (mismatch) | -50.8 to -34.5 dBc | | | at most -30 dBc (stretch -36) |
+| stress, own (tx) | 2.10 V, low range 1.94 V | 1.99 V, low range 1.78 V | 2.11 V, low range 2.11 V | at most 1.98 V |
 | bias_startup (bias_start, 100 ns and 1 ms ramps) | 2.20 uA | 1.68 uA | 3.00 uA | at least 1.0 uA |
 | bias_settle, own (bias_start) | 1895 ns | 1819 ns | 1855 ns | at most 1000 ns |
 | vbias_ripple, own (bias_start) | 0.15 % | 0.14 % | 0.13 % | at most 0.1 % |
@@ -86,7 +84,7 @@ rows.
 | trim_step_middle, trim_step_outer, own (bias_trim) | 0.58, 2.97 % | 0.58, 2.99 % | 0.57, 2.95 % | at most 0.8 and 3.6 % |
 | trim_span, own (bias_trim) | 1.81 : 1 | 1.82 : 1 | 1.80 : 1 | at least 2 : 1 |
 | inject_skew, own (inject) | 1.6 ps | 11.2 ps | 8.6 ps | at most 12 ps |
-| model_pout: model against transistors, output power (model) | 0.38 dB, low range 0.14 dB | 0.50 dB, low range 0.15 dB | 0.50 dB, low range 0.07 dB | within 1 dB |
+| model_pout: model against transistors, output power (model) | 0.38 dB, low range 0.15 dB | 0.50 dB, low range 0.15 dB | 0.49 dB, low range 0.09 dB | within 1 dB |
 | pout_model_high, pout_model_low, own: model output power (model) | -11.72 dBm, low range -16.32 dBm | -11.46 dBm, low range -16.14 dBm | -11.62 dBm, low range -16.48 dBm | at least -14 and -20 dBm |
 | prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 2.93 deg, low range 2.92 deg | 2.92 deg, low range 2.92 deg | 2.93 deg, low range 2.94 deg | reported |
 
@@ -102,18 +100,22 @@ core_spacing reads 0.290, 0.209 and 0.646 degrees at tt, ss_cold and
 ff_hot against 0.25, and the planted layout fault
 (tests/faults/ring_layout_open.patch) is caught by LVS.
 
-The whole-IP transients cost 6.0 to 6.7 CPU minutes for each simulated
-microsecond (tx bench, cpu_min_per_us), about six times the budget of 1
-(doc/failures/whole-ip-cpu.rst), a mismatch sample 26.1 to 29.9 CPU
-minutes and a model bench run 16.2 to 18.7 CPU minutes. The phase_noise
-bench is not run by the sign-off, because no row reads it; its estimate is
-recorded in runs/phase_noise.md.
+The whole-IP transients cost 6.6 to 7.4 CPU minutes for each simulated
+microsecond with eight benches sharing the cores (tx bench,
+cpu_min_per_us), about seven times the budget of 1
+(doc/failures/whole-ip-cpu.rst), a mismatch sample of 2.5 to 2.9 us 17.8
+to 21.4 CPU minutes, a model bench run 16.4 to 18.6 CPU minutes and a ring
+bench run 24.8 to 26.4 CPU minutes. The tx, model and ring benches run
+their independent simulations side by side. The phase_noise and ring_ramp
+benches are not run by the sign-off, because no row reads them; the
+phase-noise estimate is recorded in runs/phase_noise.md.
 
 ## 3. Getting started
 
 Two commands set everything up. The first runs the whole transmitter at the
-typical corner in the high range (one tx bench run of 6.4 us), the second
-passes the tests and signs off every configuration:
+typical corner in the high range (two tx runs of 2.3 us side by side, one
+for each code of the recorded pair), the second passes the tests and signs
+off every configuration:
 
     make tx
     make test
@@ -125,7 +127,8 @@ the top level, compiles the model, runs the measurement tests, then
 installs what the checks use and calls `make test`. Other targets run one
 bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
 `make ring`, `make bias_start`, `make bias_trim`, `make inject`,
-`make model`, `make phase_noise`), record the trim sweep over the corners
+`make model`, `make phase_noise`, `make ring_ramp` for the lock after a
+supply ramp), record the trim sweep over the corners
 and crossings (`make trim`, which writes `trim/codes.csv`, about 15 minutes
 on 8 cores), record the free-running frequency at every code
 (`make trim_curve`, which writes `runs/trim_curve.csv`), run the block
@@ -181,15 +184,15 @@ after the sign-off. The largest misses are listed below.
 
 - The drawn core carries 29 to 32 fF of wiring on each ring node against
   the 10 fF that the schematic's estimate held, so the starving current
-  was raised by 1.32 and the high range now draws 0.897 mW at tt, 0.3 %
+  was raised by 1.32 and the high range now draws 0.896 mW at tt, 0.4 %
   under the limit of 0.9 mW (doc/failures/layout-node-load.rst). Its own
   row core_spacing misses at tt and ff_hot (doc/layout.rst).
-- Mismatch samples 1, 6, 7 and 8 at tt read 1.70, 1.29, 1.18 and
-  1.44 degrees of edge error on the extracted core, against 1 degree. The
+- Mismatch samples 3, 6, 7 and 8 at tt read 1.21, 1.29, 1.18 and
+  1.50 degrees of edge error on the extracted core, against 1 degree. The
   search from the pins keeps the code with the smallest 45 MHz sideband,
   which hardly moves with detuning, so it does not tell the best code
   (doc/failures/mismatch-recorded-code.rst).
-- The output cascode sees 2.09 V at tt and 2.02 V at ss_cold at a data
+- The output cascode sees 2.10 V at tt and 1.99 V at ss_cold at a data
   toggle in the high range, and a ring latch 2.11 V at ff_hot in both
   ranges, against 1.98 V (own row stress).
 - At ss_cold and ff_hot the recorded pairs lie in coarse trim steps, so one
@@ -203,10 +206,11 @@ after the sign-off. The largest misses are listed below.
   and duty51), and the range of 45 to 55 % waits for a duty-cycle
   corrector, because the first design left too much skew
   (doc/failures/duty-corrector-residual.rst).
-- A whole-IP transient with the extracted core costs 6.0 to 6.7 CPU minutes
-  for each simulated microsecond against a budget of 1
-  (doc/failures/whole-ip-cpu.rst), so CI takes about 146 minutes of wall time on
-  8 cores against the 30 minutes that the specification aims at. The
-  drawn core added its own configuration (DRC, LVS, extraction and the
-  ring_core row, about 2 minutes) and raised the whole-IP benches' cost by
-  about 40 %.
+- A whole-IP transient with the extracted core costs 6.6 to 7.4 CPU
+  minutes for each simulated microsecond against a budget of 1
+  (doc/failures/whole-ip-cpu.rst), so CI takes about 87 minutes of wall
+  time on 8 cores against the 30 minutes that the specification aims at,
+  after the benches were shortened and set side by side (146 minutes
+  before). The drawn core added its own configuration (DRC, LVS,
+  extraction and the ring_core row, about 2 minutes) and raised the
+  whole-IP benches' cost by about 40 %.
