@@ -238,7 +238,32 @@ code (doc/failures/mismatch-recorded-code.rst). Every sample meets the
    Figure 3. Edge error and 45 MHz spur of each mismatch sample at tt
    (mismatch bench, extracted core).
 
-The samples have not been run at ss_cold or ff_hot (``make mismatch_corners``).
+The same eight samples were run at ss_cold and at ff_hot by ``make
+mismatch_corners`` (runs/mismatch_corners.csv, from commit 2c1b567, extracted
+core, high range). The table gives each sample's chosen code, the
+detuning of the eight uninjected stages of the locked ring
+(d = 18 t_s / T - 1), and its figures.
+
+====== ================================== ==================================
+Sample ss_cold                            ff_hot
+       code, detuning, edge error, spur   code, detuning, edge error, spur
+====== ================================== ==================================
+1      29, +0.80 %, 1.16 deg, -45.3 dBc   2, +0.19 %, 0.52 deg, -51.8 dBc
+2      28, +1.42 %, 1.57 deg, -37.2 dBc   1, +1.66 %, 1.64 deg, -33.6 dBc
+3      28, +1.77 %, 1.79 deg, -38.4 dBc   3, -4.86 %, 4.79 deg, -33.1 dBc
+4      28, +2.63 %, 2.47 deg, -41.8 dBc   2, +1.02 %, 1.09 deg, -40.0 dBc
+5      31, -1.44 %, 1.84 deg, -42.4 dBc   3, -0.83 %, 0.94 deg, -42.7 dBc
+6      30, +0.23 %, 0.76 deg, -38.2 dBc   3, -1.39 %, 1.48 deg, -36.8 dBc
+7      29, +1.38 %, 1.51 deg, -42.2 dBc   3, -1.67 %, 1.62 deg, -37.1 dBc
+8      30, +1.83 %, 2.02 deg, -39.2 dBc   4, -2.05 %, 2.22 deg, -36.7 dBc
+====== ================================== ==================================
+
+Every sample meets the -30 dBc spur row at both corners. The edge row of
+1 degree is missed by seven samples at ss_cold and six at ff_hot, where
+the search left samples up to 2.6 % and 4.9 % detuned, because
+the coarse trim steps at these corners and the sideband criterion of the
+search both leave the code far from the best point
+(doc/failures/mismatch-recorded-code.rst).
 
 8. Real-number model
 ====================
@@ -362,8 +387,9 @@ signoff/pending with its reason, and the sign-off run prints them.
   and 0.646 degrees at tt and ff_hot against 0.25 (doc/layout.rst). The
   drawn core carries 29 to 32 fF of wiring on each ring node, about three
   times the schematic's estimate.
-- Mismatch at ss_cold and ff_hot: ``make mismatch_corners`` runs eight
-  samples at each, and has not been run on the extracted core.
+- Mismatch at ss_cold and ff_hot: of the eight samples of ``make
+  mismatch_corners``, seven at ss_cold and six at ff_hot miss the 1 degree
+  edge row, with up to 2.47 and 4.79 degrees (section 7).
 - Reference duty cycle: 49 and 51 % read 1.25 and 1.48 degrees of edge
   error at tt against 1 degree (own rows duty49 and duty51), and 45 to
   55 % needs a

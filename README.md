@@ -188,7 +188,10 @@ after the sign-off. The largest misses are listed below.
   under the limit of 0.9 mW (doc/failures/layout-node-load.rst). Its own
   row core_spacing misses at tt and ff_hot (doc/layout.rst).
 - Mismatch samples 3, 6, 7 and 8 at tt read 1.21, 1.29, 1.18 and
-  1.50 degrees of edge error on the extracted core, against 1 degree. The
+  1.50 degrees of edge error on the extracted core, against 1 degree, and
+  the same eight samples read up to 2.47 degrees at ss_cold and 4.79
+  degrees at ff_hot (`make mismatch_corners`, runs/mismatch_corners.csv,
+  7 and 6 of 8 over 1 degree, every spur within -30 dBc). The
   search from the pins keeps the code with the smallest 45 MHz sideband,
   which hardly moves with detuning, so it does not tell the best code
   (doc/failures/mismatch-recorded-code.rst).
