@@ -77,7 +77,7 @@ trim:
 
 # Free-running frequency at every trim code and sign-off corner, written
 # to runs/trim_curve.csv
-.PHONY: trim_curve plots crossings mismatch_corners
+.PHONY: trim_curve plots crossings crossings_tx mismatch_corners
 trim_curve:
 	$(PYTHON) trim/curve.py
 
@@ -85,6 +85,11 @@ trim_curve:
 # corners/crossings.toml and written to runs/crossings.csv (not run in CI)
 crossings:
 	$(PYTHON) corners/crossings.py
+
+# The tx bench at the same crossings, with the drawn core extracted,
+# written to runs/crossings_tx.csv (not run in CI)
+crossings_tx: layout
+	$(PYTHON) corners/crossings.py crossings_tx
 
 # Eight mismatch samples at ss_cold and at ff_hot, written to
 # runs/mismatch_corners.csv (not run in CI)

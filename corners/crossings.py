@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
 # crossings.py
-# Records the block benches at the crossings
+# Records the benches at the crossings
 # ------------------------------------------------------------------------
 import csv
 import os
@@ -9,9 +9,12 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = "corners/crossings.toml"
-VALUES = os.path.join(ROOT, "build", "signoff", "crossings", "spec", "values.csv")
-RECORD = os.path.join(ROOT, "runs", "crossings.csv")
+
+# folders whose commit each record names, and the make target that writes it
+RUNS = {
+    "crossings": (["circuits", "benches"], "make crossings"),
+    "crossings_tx": (["circuits", "benches", "layout", "trim"], "make crossings_tx"),
+}
 
 
 def source(paths):
@@ -33,24 +36,32 @@ def write_record(path, generator, provenance, rows):
 
 
 def main():
+    name = sys.argv[1] if len(sys.argv) > 1 else "crossings"
+    if name not in RUNS:
+        print(f"crossings: no configuration {name}; known: {', '.join(RUNS)}")
+        return 2
+    paths, target = RUNS[name]
+    config = f"corners/{name}.toml"
+    values = os.path.join(ROOT, "build", "signoff", name, "spec", "values.csv")
+    record = os.path.join(ROOT, "runs", f"{name}.csv")
     cores = os.environ.get("CORES", "2")
-    result = subprocess.run(["signoff", "run", CONFIG, "-j", cores], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["signoff", "run", config, "-j", cores], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout + result.stderr)
     verdict = (result.stdout.strip().splitlines() or [""])[-1]
 
     # A failed row is a result here, but a run that judged nothing is not
-    if not verdict.startswith(("SIGNOFF PASS", "SIGNOFF FAIL", "SIGNOFF OPEN")) or not os.path.exists(VALUES):
+    if not verdict.startswith(("SIGNOFF PASS", "SIGNOFF FAIL", "SIGNOFF OPEN")) or not os.path.exists(values):
         print(f"crossings: no figures ({verdict or 'no verdict'})")
         return 1
-    with open(VALUES) as handle:
+    with open(values) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
-        print(f"crossings: {VALUES} holds no figure")
+        print(f"crossings: {values} holds no figure")
         return 1
 
-    title = "corners/crossings.py (make crossings) from signoff run corners/crossings.toml"
-    write_record(RECORD, title, f"circuits and benches of {source(['circuits', 'benches'])}; {verdict}", rows)
-    print(f"crossings: {len(rows)} figures written to {os.path.relpath(RECORD, ROOT)}")
+    title = f"corners/crossings.py ({target}) from signoff run {config}"
+    write_record(record, title, f"{', '.join(paths)} of {source(paths)}; {verdict}", rows)
+    print(f"crossings: {len(rows)} figures written to {os.path.relpath(record, ROOT)}")
     return 0
 
 
