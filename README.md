@@ -128,13 +128,15 @@ installs what the checks use and calls `make test`. Other targets run one
 bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
 `make ring`, `make bias_start`, `make bias_trim`, `make inject`,
 `make model`, `make phase_noise`, `make ring_ramp` for the lock after a
-supply ramp), record the trim sweep over the corners
-and crossings (`make trim`, which writes `trim/codes.csv`, about 15 minutes
-on 8 cores), record the free-running frequency at every code
-(`make trim_curve`, which writes `runs/trim_curve.csv`), run the block
-benches at the crossings of the specified ranges (`make crossings`, which
-writes `runs/crossings.csv`), run eight mismatch samples at ss_cold and at
-ff_hot (`make mismatch_corners`, which writes `runs/mismatch_corners.csv`),
+supply ramp), record the trim sweep over the corners and crossings
+(`make trim`, which writes `trim/codes.csv`, about 15 minutes on 8 cores),
+record the free-running frequency at every code (`make trim_curve`, which
+writes `runs/trim_curve.csv`), run the block benches at the crossings of
+the specified ranges (`make crossings`, which writes `runs/crossings.csv`),
+run the tx bench there with the drawn core (`make crossings_tx`, which
+writes `runs/crossings_tx.csv`), run eight mismatch samples at ss_cold and
+at ff_hot (`make mismatch_corners`, which writes
+`runs/mismatch_corners.csv`),
 draw the datasheet's plots from the last sign-off run (`make plots`, into
 `doc/img`), or the picture of the drawn core (`make layout_png`).
 
@@ -163,7 +165,7 @@ This table lists where each part lives.
 | model/ | the real-number model of the transmitter in SystemVerilog and its bench module |
 | kalo/ | the waveform measurement (numpy), the recorded codes, the model runner and the bench helpers |
 | trim/ | the recorded trim sweep and the frequency-against-code curve, their conditions and generators |
-| corners/ | the configuration of the crossings and the generators of the crossing and corner-mismatch records |
+| corners/ | the configurations of the crossings (block benches and tx bench) and the generators of the crossing and corner-mismatch records |
 | signoff/ | the locked limits, the configurations of the transmitter (kalo_tx, kind models) and of the drawn core (kalo_ring, kind analog), and the pending list |
 | tests/ | measurement and model tests, their cases and the planted faults |
 | doc/ | the datasheet (doc/datasheet.rst) with its plots and their generator, block descriptions, the phase-noise estimate, the design review and one note per design failure |
@@ -202,7 +204,9 @@ after the sign-off. The largest misses are listed below.
   code of a pair can sit up to 2.7 % from the best point
   (runs/trim_sweep.md); at ff_hot code 1 sits at the upper end of the lock
   range (own row lock_margin, 0 % against 1 %). The injection drivers'
-  skew misses at two crossings (runs/crossings.md).
+  skew misses at two crossings (runs/crossings.md), and in the tx bench at
+  slow process, 1.98 V and -20 C code 22 of the recorded pair slips 8
+  times in 2 us and the output cascode sees 2.23 V (runs/crossings_tx.md).
 - kalo_bias takes about 2 us to settle after a supply ramp against 1 us
   (doc/bias.rst). At 49 and 51 % reference duty the ring's edge error
   reads 1.25 and 1.48 degrees at tt on the extracted core (own rows duty49

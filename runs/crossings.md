@@ -9,8 +9,8 @@ commit 730139b (kalo_bias with the starving current scaled by 1.32,
 kalo_inject uncorrected, both schematic), in about 7 minutes on 2 cores.
 The ring ran at every crossing in the recorded sweep (`make trim`,
 runs/trim_sweep.md, extracted core), which found a locking pair of codes
-at each. The whole transmitter (tx bench) and the combiner have not been
-run at the crossings.
+at each. The whole transmitter ran at the crossings in the tx bench by `make
+crossings_tx` (runs/crossings_tx.md).
 
 The crossings are fast process at 1.62 V and 85 C with low passives
 (ff_hot_low_supply), slow process at 1.98 V and -20 C with high passives
