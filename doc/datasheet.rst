@@ -403,7 +403,8 @@ signoff/pending with its reason, and the sign-off run prints them.
   (runs/crossings.md). In the tx bench at the crossings (runs/crossings_tx.md,
   extracted core) code 22 of the pair slips 8 times in 2 us at slow
   process, 1.98 V and -20 C, the output cascode sees 2.23 V there, and the
-  high range gives -13.87 dBm at fast process, 1.62 V and 85 C.
+  high range gives -13.87 dBm at fast process, 1.62 V and 85 C
+  (doc/failures/crossing-lock-edge.rst).
 - Bias: kalo_bias settles in 1.8 to 1.9 us after a 100 ns supply ramp
   against the own row's 1 us, and its replicas shift by 0.13 to 0.15 %
   under the 405 MHz ring load against 0.1 %.
