@@ -111,9 +111,12 @@ than of the locked limits.
        records the codes in ``trim/codes.csv`` and ``runs/trim_sweep.md``;
        ``make crossings`` (``corners/crossings.toml``), which runs the bias
        and injection benches at the four crossings and writes
-       ``runs/crossings.csv``. The spread is recorded in
-       ``runs/bias_spread.md``. Open where a crossing has no code or misses
-       a row (signoff/pending key crossings).
+       ``runs/crossings.csv``; ``make crossings_tx``
+       (``corners/crossings_tx.toml``), which runs the tx bench there with
+       the drawn core and writes ``runs/crossings_tx.csv``. The spread is
+       recorded in ``runs/bias_spread.md``. Open where a crossing misses a
+       row: the injection skew at two crossings, and the lock at code 22 at
+       slow process, 1.98 V and -20 C (signoff/pending key crossings).
    * - 11
      - Codes recorded on the schematic are several steps off after
        extraction, since one step is about 0.4 fF of a ring node.
