@@ -126,7 +126,7 @@ def figures(conditions, raw, devices):
         settle=settle,
         pout=[measure.pout_dbm(time, out, edges, *window) for window in windows],
         spur=[measure.spur_dbc(time, out, edges, *window) for window in windows],
-        power=[measure.pdd_mw(time, *supply, *window) for window in windows],
+        power=[measure.pdd_mw(time, *supply, *measure.whole_cycles(edges, *window)) for window in windows],
         stress=(vstress, device, pair),
     )
 
@@ -142,8 +142,10 @@ def main():
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runs = [figures(conditions, raw, devices) for raw in raws]
 
-    # output, spur and supply of the first code, on both data values
-    pout, spur, power = runs[0]["pout"], runs[0]["spur"], runs[0]["power"]
+    # output and spur of the first code, on both data values; supply power
+    # of the worse code
+    pout, spur = runs[0]["pout"], runs[0]["spur"]
+    power = [measure.worse(run["power"]) for run in runs]
     vstress, device, pair = max((run["stress"] for run in runs), key=lambda item: item[0])
 
     print(f"code = {first}")
@@ -161,6 +163,8 @@ def main():
     print(f"spur_data0_dbc = {spur[0]:.3f}")
     print(f"spur_data1_dbc = {spur[1]:.3f}")
     print(f"spur_dbc = {measure.worse(spur):.3f}")
+    print(f"pdd_code_mw = {power[0]:.4f}")
+    print(f"pdd_code_other_mw = {power[1]:.4f}")
     print(f"pdd_mw = {measure.worse(power):.4f}")
     print(f"vstress_max = {vstress:.4f}")
     print(f"* worst stress on {device} ({pair})")

@@ -181,6 +181,77 @@ xh1n   hb     high_range vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xh2p   hr     hb     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static switch gate
 xh2n   hr     hb     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static switch gate
 
-* ------------------------------------------------------------ wire load
-crf rf vss 20f $ estimate, rf wire to the IP edge
+* ----------------------------------------------------------- wire loads
+* Estimates at about 0.1 fF per um of metal2, until the block is drawn.
+* The ring nets are the routes from the drawn core's ports to the edge
+* buffers, all of one length so that every ring node carries the same.
+cwp0   p0     vss    5f   $ core port to buffer, 50 um
+cwp1   p1     vss    5f   $ core port to buffer, 50 um
+cwp2   p2     vss    5f   $ core port to buffer, 50 um
+cwp3   p3     vss    5f   $ core port to buffer, 50 um
+cwp4   p4     vss    5f   $ core port to buffer, 50 um
+cwp5   p5     vss    5f   $ core port to buffer, 50 um
+cwp6   p6     vss    5f   $ core port to buffer, 50 um
+cwp7   p7     vss    5f   $ core port to buffer, 50 um
+cwp8   p8     vss    5f   $ core port to buffer, 50 um
+cwn0   n0     vss    5f   $ core port to buffer, 50 um
+cwn1   n1     vss    5f   $ core port to buffer, 50 um
+cwn2   n2     vss    5f   $ core port to buffer, 50 um
+cwn3   n3     vss    5f   $ core port to buffer, 50 um
+cwn4   n4     vss    5f   $ core port to buffer, 50 um
+cwn5   n5     vss    5f   $ core port to buffer, 50 um
+cwn6   n6     vss    5f   $ core port to buffer, 50 um
+cwn7   n7     vss    5f   $ core port to buffer, 50 um
+cwn8   n8     vss    5f   $ core port to buffer, 50 um
+
+* buffer outputs to one upper and one lower stack gate
+cwa0   a0     vss    2f   $ 20 um
+cwa1   a1     vss    2f   $ 20 um
+cwa2   a2     vss    2f   $ 20 um
+cwa3   a3     vss    2f   $ 20 um
+cwa4   a4     vss    2f   $ 20 um
+cwa5   a5     vss    2f   $ 20 um
+cwa6   a6     vss    2f   $ 20 um
+cwa7   a7     vss    2f   $ 20 um
+cwa8   a8     vss    2f   $ 20 um
+cwb0   b0     vss    2f   $ 20 um
+cwb1   b1     vss    2f   $ 20 um
+cwb2   b2     vss    2f   $ 20 um
+cwb3   b3     vss    2f   $ 20 um
+cwb4   b4     vss    2f   $ 20 um
+cwb5   b5     vss    2f   $ 20 um
+cwb6   b6     vss    2f   $ 20 um
+cwb7   b7     vss    2f   $ 20 um
+cwb8   b8     vss    2f   $ 20 um
+
+* stack midpoints, a metal1 jumper inside the stack
+cwmp0  mp0    vss    0.5f $ 5 um
+cwmp1  mp1    vss    0.5f $ 5 um
+cwmp2  mp2    vss    0.5f $ 5 um
+cwmp3  mp3    vss    0.5f $ 5 um
+cwmp4  mp4    vss    0.5f $ 5 um
+cwmp5  mp5    vss    0.5f $ 5 um
+cwmp6  mp6    vss    0.5f $ 5 um
+cwmp7  mp7    vss    0.5f $ 5 um
+cwmp8  mp8    vss    0.5f $ 5 um
+cwmn0  mn0    vss    0.5f $ 5 um
+cwmn1  mn1    vss    0.5f $ 5 um
+cwmn2  mn2    vss    0.5f $ 5 um
+cwmn3  mn3    vss    0.5f $ 5 um
+cwmn4  mn4    vss    0.5f $ 5 um
+cwmn5  mn5    vss    0.5f $ 5 um
+cwmn6  mn6    vss    0.5f $ 5 um
+cwmn7  mn7    vss    0.5f $ 5 um
+cwmn8  mn8    vss    0.5f $ 5 um
+
+* legs, tail and output path
+cwlp   leg_p  vss    4f   $ nine upper drains and xstp, 40 um
+cwln   leg_n  vss    4f   $ nine upper drains and xstn, 40 um
+cwtail tail   vss    8f   $ eighteen lower sources and two switches, 80 um
+cwta   ta     vss    2f   $ eight tail units, 20 um
+cwtb   tb     vss    2f   $ eight tail units, 20 um
+cwcs   cs     vss    1f   $ steering drains to the cascode, 10 um
+cwdb   db     vss    2f   $ data inverter to xstp, 20 um
+cwdt   dt     vss    2f   $ data inverter to xstn, 20 um
+crf    rf     vss    20f  $ rf wire to the IP edge
 .ends kalo_combiner

@@ -138,6 +138,12 @@ def _window_edges(edges, t0, t1):
     return window
 
 
+def whole_cycles(edges, t0, t1):
+    """First and last reference edge inside a window: its whole reference cycles."""
+    window = _window_edges(edges, t0, t1)
+    return float(window[0]), float(window[-1])
+
+
 # ---------------------------------------------------------------- carrier spectrum
 
 def harmonic_amplitudes(t, vout, edges, t0, t1, orders):

@@ -583,6 +583,28 @@ def test_pdd_ripple_over_window():
     assert power == pytest.approx(0.9, rel=1e-4)
 
 
+def test_pdd_over_whole_cycles_of_a_window():
+    # A supply current periodic at the reference reads its mean over the
+    # whole cycles inside the window, while the raw window would not.
+    t = time_grid(0.6e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    current = -0.5e-3 * (1 + 0.8 * np.sin(2 * np.pi * F_REF * (t - 3e-9)))
+    start, stop = measure.whole_cycles(edges, 0.1e-6, 0.18e-6)
+    assert start == pytest.approx(3e-9 + 5 * PERIOD, abs=2e-12)
+    assert stop == pytest.approx(3e-9 + 7 * PERIOD, abs=2e-12)
+    whole = measure.pdd_mw(t, np.full_like(t, 1.8), current, start, stop)
+    raw = measure.pdd_mw(t, np.full_like(t, 1.8), current, 0.1e-6, 0.18e-6)
+    assert whole == pytest.approx(0.9, rel=1e-3)
+    assert abs(raw - 0.9) > 0.02
+
+
+def test_whole_cycles_needs_a_cycle():
+    t = time_grid(0.3e-6)
+    edges = measure.reference_edges(t, reference(t), VDD)
+    with pytest.raises(MeasureError, match="no whole reference cycle"):
+        measure.whole_cycles(edges, 0.1e-6, 0.1e-6 + 0.9 * PERIOD)
+
+
 def test_pdd_wrong_sign_fails():
     t = time_grid(100e-9)
     with pytest.raises(MeasureError, match="wrong sign"):
