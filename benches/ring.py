@@ -43,6 +43,10 @@ START_CHUNK = 50e-9
 START_LIMIT = 1.0e-6
 RAMP_LIMIT = 3.0e-6
 DUTY_OFFSET = 0.0314         # sin(0.01 pi): 1 % of duty
+SCAN_HIGH_PCT = 2.5          # best-point scan of the trim sweep, d_free
+SCAN_START_PCT = -0.5
+SCAN_LOW_PCT = -3.0
+SCAN_STEP_PCT = 0.5
 
 # ---------------------------------------------------------------- deck
 
@@ -481,14 +485,27 @@ def straddle_best(conditions, bias=None):
         raise measure.MeasureError(f"ring does not lock at code {centre}")
     f_free = REF_MHZ / (1 + d_free(centre) / 100)
     points = []
-    for d in np.arange(-0.5, 2.51, 0.5):
+
+    def scan(d):
         figures = step_to(session, f_free, float(d))
         if figures["locked"]:
             points.append((float(d), figures["diff"]))
             print(f"* d_free {d:+.2f} %: edge error {figures['diff']:.3f} degrees")
+        return figures["locked"]
+
+    # The scan walks down, and goes on below -0.5 % while its lowest point
+    # is still the smallest error, so that the best point is bracketed.
+    for d in np.arange(SCAN_HIGH_PCT, SCAN_START_PCT - 0.01, -SCAN_STEP_PCT):
+        scan(d)
+    d = SCAN_START_PCT - SCAN_STEP_PCT
+    while points and d >= SCAN_LOW_PCT and min(points, key=lambda p: p[1]) == min(points):
+        if not scan(d):
+            break
+        d -= SCAN_STEP_PCT
     session.close()
     if len(points) < 3:
         raise measure.MeasureError("too few locked points to find the best point")
+    points.sort()
     d = np.array([p[0] for p in points])
     error = np.array([p[1] for p in points])
     best = int(np.clip(np.argmin(error), 1, len(points) - 2))

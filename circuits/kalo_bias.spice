@@ -72,42 +72,42 @@ xs24n    s24     s24b    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15   
 * Every branch conducts at all times and is steered to vbn or to vss, so
 * the gate line ps keeps its charge when the code changes. Inside a
 * segment the branches share one length and differ in fingers only.
-xb0      vbn     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=112     l=4      ad=32.48   as=32.48   pd=256.48  ps=256.48  nf=56 $ base of every code
+xb0      vbn     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=56     l=4      ad=16.24   as=16.24   pd=128.2  ps=128.2  nf=28 $ base of every code
 * bases switched in at codes 8, 16, 20 and 24
-xa8      a8      ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=32     l=5.063  ad=9.28    as=9.28    pd=73.28   ps=73.28   nf=16 $ eight steps of codes 0 to 7
+xa8      a8      ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=16     l=5.063  ad=4.64    as=4.64    pd=36.64   ps=36.64   nf=8 $ eight steps of codes 0 to 7
 xa8o     vbn     s8b     a8      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xa8x     vss     s8      a8      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xa16     a16     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=32     l=20     ad=9.28    as=9.28    pd=73.28   ps=73.28   nf=16 $ eight fine steps
+xa16     a16     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=16     l=20     ad=4.64    as=4.64    pd=36.64   ps=36.64   nf=8 $ eight fine steps
 xa16o    vbn     t4b     a16     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xa16x    vss     trim4   a16     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xa20f    a20     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=12      l=20     ad=3.48    as=3.48    pd=27.48   ps=27.48   nf=6 $ three fine steps
-xa20h    a20     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.922  ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2 $ one step of codes 20 to 23
+xa20f    a20     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6      l=20     ad=1.74    as=1.74    pd=13.74   ps=13.74   nf=3 $ three fine steps
+xa20h    a20     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=3.922  ad=0.58    as=0.58    pd=4.58    ps=4.58    nf=1 $ one step of codes 20 to 23
 xa20o    vbn     s20b    a20     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xa20x    vss     s20     a20     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xa24h    a24     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=12      l=3.922  ad=3.48    as=3.48    pd=27.48   ps=27.48   nf=6 $ three steps of codes 20 to 23
-xa24t    a24     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.604  ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2 $ one step of codes 24 to 31
+xa24h    a24     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6      l=3.922  ad=1.74    as=1.74    pd=13.74   ps=13.74   nf=3 $ three steps of codes 20 to 23
+xa24t    a24     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=3.604  ad=0.58    as=0.58    pd=4.58    ps=4.58    nf=1 $ one step of codes 24 to 31
 xa24o    vbn     s24b    a24     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xa24x    vss     s24     a24     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * codes 0 to 7
-xgl0     gl0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=5.063  ad=1.16    as=1.16    pd=9.16    ps=9.16 nf=2
+xgl0     gl0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=5.063  ad=0.58    as=0.58    pd=4.58    ps=4.58 nf=1
 xgl0o    gl      t0b     gl0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgl0x    vss     trim0   gl0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgl1     gl1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=5.063  ad=2.32    as=2.32    pd=18.32    ps=18.32    nf=4
+xgl1     gl1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=5.063  ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2
 xgl1o    gl      t1b     gl1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgl1x    vss     trim1   gl1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgl2     gl2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=16      l=5.063  ad=4.64    as=4.64    pd=36.64   ps=36.64   nf=8
+xgl2     gl2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=5.063  ad=2.32    as=2.32    pd=18.32   ps=18.32   nf=4
 xgl2o    gl      t2b     gl2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgl2x    vss     trim2   gl2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xglo     vbn     s8      gl      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xglx     vss     s8b     gl      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * fine steps, codes 8 to 19
-xgf0     gf0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=20     ad=1.16    as=1.16    pd=9.16    ps=9.16 nf=2
+xgf0     gf0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=20     ad=0.58    as=0.58    pd=4.58    ps=4.58 nf=1
 xgf0o    gf      t0b     gf0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgf0x    vss     trim0   gf0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgf1     gf1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=20     ad=2.32    as=2.32    pd=18.32    ps=18.32    nf=4
+xgf1     gf1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=20     ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2
 xgf1o    gf      t1b     gf1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgf1x    vss     trim1   gf1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgf2     gf2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=16      l=20     ad=4.64    as=4.64    pd=36.64   ps=36.64   nf=8
+xgf2     gf2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=20     ad=2.32    as=2.32    pd=18.32   ps=18.32   nf=4
 xgf2o    gf      t2b     gf2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgf2x    vss     trim2   gf2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgfo     gfy     s8b     gf      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
@@ -115,10 +115,10 @@ xgfp     vbn     s20     gfy     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   
 xgfx     vss     s8      gf      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgfy     vss     s20b    gf      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * codes 20 to 23
-xgh0     gh0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.922  ad=1.16    as=1.16    pd=9.16    ps=9.16 nf=2
+xgh0     gh0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=3.922  ad=0.58    as=0.58    pd=4.58    ps=4.58 nf=1
 xgh0o    gh      t0b     gh0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgh0x    vss     trim0   gh0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgh1     gh1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=3.922  ad=2.32    as=2.32    pd=18.32    ps=18.32    nf=4
+xgh1     gh1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.922  ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2
 xgh1o    gh      t1b     gh1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgh1x    vss     trim1   gh1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgho     ghy     s20b    gh      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
@@ -126,23 +126,23 @@ xghp     vbn     s24     ghy     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   
 xghx     vss     s20     gh      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xghy     vss     s24b    gh      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * codes 24 to 31
-xgt0     gt0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.604  ad=1.16    as=1.16    pd=9.16    ps=9.16 nf=2
+xgt0     gt0     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2      l=3.604  ad=0.58    as=0.58    pd=4.58    ps=4.58 nf=1
 xgt0o    gt      t0b     gt0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgt0x    vss     trim0   gt0     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgt1     gt1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=3.604  ad=2.32    as=2.32    pd=18.32    ps=18.32    nf=4
+xgt1     gt1     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4      l=3.604  ad=1.16    as=1.16    pd=9.16    ps=9.16    nf=2
 xgt1o    gt      t1b     gt1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgt1x    vss     trim1   gt1     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
-xgt2     gt2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=16      l=3.604  ad=4.64    as=4.64    pd=36.64   ps=36.64   nf=8
+xgt2     gt2     ps      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8      l=3.604  ad=2.32    as=2.32    pd=18.32   ps=18.32   nf=4
 xgt2o    gt      t2b     gt2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgt2x    vss     trim2   gt2     vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgto     vbn     s24b    gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xgtx     vss     s24     gt      vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.35   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * ---------------------------------------------------------------- outputs
-xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=13.48   l=6      ad=3.909   as=3.909   pd=29.28   ps=29.28   nf=4 $ ring nfet density / 1.32, for the drawn core's node load
-xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=20.23   l=6      ad=5.867   as=5.867   pd=43.94   ps=43.94   nf=6 $ 1.5 times xnd, fast vbp
-xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20.23   l=2      ad=5.867   as=5.867   pd=43.94   ps=43.94   nf=6 $ ring pfet density / 1.32 at 1.5 times the dac current
-xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.73   l=2      ad=1.082  as=1.082  pd=8.04   ps=8.04 $ 10.7 uA tail unit at the typical code, scaled with xpd
+xnd      vbn     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=6.444   l=6      ad=1.869   as=1.869   pd=14.05   ps=14.05   nf=2 $ ring nfet density / 1.38, for the core's node and route loads
+xnp      vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=22.56   l=6      ad=6.543   as=6.543   pd=49.19   ps=49.19   nf=7 $ 3.5 times xnd, so vbp settles with vbn
+xpd      vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=22.56   l=2      ad=6.543   as=6.543   pd=49.19   ps=49.19   nf=7 $ ring pfet density / 1.38 at 1.75 times the dac current
+xpt      vbtail  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.566   l=2      ad=1.034  as=1.034  pd=7.712   ps=7.712 $ tail unit current unchanged by the law's scale
 xtd      vbtail  vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=1      l=1      ad=0.29    as=0.29    pd=2.58    ps=2.58    $ half a tail unit
 xcp      vdd     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20     l=20     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ decoupling
 .ends kalo_bias

@@ -21,86 +21,86 @@ xstn   cs     dt     leg_n  vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   
 * different shape from the others. Each stage gets a pair of inverters
 * tied by a cross-coupled latch, so a_k and b_k flip together when p_k
 * and n_k cross. b_k follows p_k and a_k follows n_k.
-xap0   a0     p0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ small ring load, fast edge
-xan0   a0     p0     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ small ring load, fast edge
-xbp0   b0     n0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn0   b0     n0     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap0  a0     b0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ half of xap0, regenerates without holding
-xran0  a0     b0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ half of xan0, regenerates without holding
-xrbp0  b0     a0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn0  b0     a0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap0   a0     p0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ small ring load and crowbar, fast edge
+xan0   a0     p0     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ small ring load and crowbar, fast edge
+xbp0   b0     n0     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn0   b0     n0     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap0  a0     b0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ half of xap0, regenerates without holding
+xran0  a0     b0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ half of xan0 at minimum width, so longer
+xrbp0  b0     a0     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn0  b0     a0     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap1   a1     p1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan1   a1     p1     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp1   b1     n1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn1   b1     n1     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap1  a1     b1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran1  a1     b1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp1  b1     a1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn1  b1     a1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap1   a1     p1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan1   a1     p1     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp1   b1     n1     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn1   b1     n1     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap1  a1     b1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran1  a1     b1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp1  b1     a1     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn1  b1     a1     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap2   a2     p2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan2   a2     p2     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp2   b2     n2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn2   b2     n2     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap2  a2     b2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran2  a2     b2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp2  b2     a2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn2  b2     a2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap2   a2     p2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan2   a2     p2     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp2   b2     n2     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn2   b2     n2     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap2  a2     b2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran2  a2     b2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp2  b2     a2     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn2  b2     a2     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap3   a3     p3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan3   a3     p3     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp3   b3     n3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn3   b3     n3     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap3  a3     b3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran3  a3     b3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp3  b3     a3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn3  b3     a3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap3   a3     p3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan3   a3     p3     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp3   b3     n3     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn3   b3     n3     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap3  a3     b3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran3  a3     b3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp3  b3     a3     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn3  b3     a3     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap4   a4     p4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan4   a4     p4     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp4   b4     n4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn4   b4     n4     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap4  a4     b4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran4  a4     b4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp4  b4     a4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn4  b4     a4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap4   a4     p4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan4   a4     p4     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp4   b4     n4     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn4   b4     n4     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap4  a4     b4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran4  a4     b4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp4  b4     a4     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn4  b4     a4     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap5   a5     p5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan5   a5     p5     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp5   b5     n5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn5   b5     n5     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap5  a5     b5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran5  a5     b5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp5  b5     a5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn5  b5     a5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap5   a5     p5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan5   a5     p5     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp5   b5     n5     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn5   b5     n5     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap5  a5     b5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran5  a5     b5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp5  b5     a5     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn5  b5     a5     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap6   a6     p6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan6   a6     p6     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp6   b6     n6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn6   b6     n6     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap6  a6     b6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran6  a6     b6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp6  b6     a6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn6  b6     a6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap6   a6     p6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan6   a6     p6     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp6   b6     n6     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn6   b6     n6     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap6  a6     b6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran6  a6     b6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp6  b6     a6     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn6  b6     a6     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap7   a7     p7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan7   a7     p7     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp7   b7     n7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn7   b7     n7     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap7  a7     b7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran7  a7     b7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp7  b7     a7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn7  b7     a7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap7   a7     p7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan7   a7     p7     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp7   b7     n7     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn7   b7     n7     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap7  a7     b7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran7  a7     b7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp7  b7     a7     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn7  b7     a7     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
-xap8   a8     p8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ same as xap0
-xan8   a8     p8     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xan0
-xbp8   b8     n8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ mirror of xap0
-xbn8   b8     n8     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xan0
-xrap8  a8     b8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ same as xrap0
-xran8  a8     b8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
-xrbp8  b8     a8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ mirror of xrap0
-xrbn8  b8     a8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
+xap8   a8     p8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as xap0
+xan8   a8     p8     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xan0
+xbp8   b8     n8     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror of xap0
+xbn8   b8     n8     vss    vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xan0
+xrap8  a8     b8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ same as xrap0
+xran8  a8     b8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ same as xran0
+xrbp8  b8     a8     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ mirror of xrap0
+xrbn8  b8     a8     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ mirror of xran0
 
 * ----------------------------------------------------- p leg AND stacks
 * Stack k conducts while b_k and b_k+1 are both high, for one stage delay
