@@ -37,14 +37,19 @@ copies it into xps, the diode of the DAC gate line ps.
 The DAC branches are pfets on ps. Every branch conducts at all times and a
 pair of pfet switches steers it to vbn or to vss, so no device on ps
 changes state when the code changes. The sum flows into xnd, an nfet diode
-at 1/1.32 of the density of the ring's starving nfets, which gives vbn. xnp
-copies 1.5 times the xnd current into xpd, a pfet diode at 1/1.32 of the
-density of the ring's starving pfets, which gives vbp, and xpt copies xpd into xtd, which
-gives vbtail. vbp and vbtail therefore follow the trimmed current. The DAC
-current (about 19 uA at tt) and the vbp branch (about 28 uA) are set by
-settling rather than by power: the ring puts about 2800 um2 of gate on vbp
-and 1000 um2 on vbn, and the diodes' gm sets the time constant of each
-line. xcp is a MOS capacitor on vbp (to vdd).
+at 1/1.38 of the density of the ring's starving nfets, which gives vbn. xnp
+copies 3.5 times the xnd current into xpd, a pfet diode at 1/1.38 of the
+density of the ring's starving pfets, which gives vbp, and xpt copies xpd
+into xtd, which gives vbtail. vbp and vbtail therefore follow the trimmed
+current. At code 16 and tt the DAC delivers 9.9 uA to vbn, its unselected
+branches draw 7.2 uA to vss, and the vbp branch carries 34.4 uA. These
+currents are set by settling rather than by power. The ring puts about
+2800 um2 of gate on vbp and 1000 um2 on vbn, and the diodes' gm sets the
+time constant of each line. vbn takes the DAC current, which sets half the
+DAC's power, so its branch is kept small and the vbp branch, which follows
+it, carries 3.5 times as much so that the two poles together settle within
+0.5 us (doc/failures/tx-power-wire-loads.rst). xcp is a MOS capacitor on
+vbp (to vdd).
 
 The trim pins are CMOS levels. Each pin drives an inverter for its
 complement, and three gates decode codes 8 and up, 20 and up and 24 and up.
@@ -98,35 +103,35 @@ some span against a geometric law, and with at least 10 fine steps of at
 most 0.6 % and no other step above 3.0 % the law cannot span more than
 about 1.97 : 1. The measured span is 1.80 to 1.82 : 1 (below).
 
-The measured law is listed below (bias_trim in the clean-clone run of
-.ci/run, schematic).
+The measured law is listed below (``make bias_trim`` at each corner on
+commit ca1cd0d, schematic).
 The fine steps are those into codes 9 to 19 and the outer steps the rest.
 
 +----------------------------------------+--------+---------+--------+
 | Figure                                 | tt     | ss_cold | ff_hot |
 +========================================+========+=========+========+
-| trim_span                              | 1.835  | 1.843   | 1.822  |
+| trim_span                              | 1.807  | 1.810   | 1.797  |
 +----------------------------------------+--------+---------+--------+
-| trim_step_mid_pct                      | 0.592  | 0.591   | 0.587  |
+| trim_step_mid_pct                      | 0.581  | 0.578   | 0.576  |
 +----------------------------------------+--------+---------+--------+
-| trim_step_outer_pct                    | 3.04   | 3.06    | 3.01   |
+| trim_step_outer_pct                    | 2.96   | 2.96    | 2.95   |
 +----------------------------------------+--------+---------+--------+
 | trim_reversals                         | 0      | 0       | 0      |
 +----------------------------------------+--------+---------+--------+
-| fine region, codes 8 to 19, below and  | 3.11,  | 3.12,   | 3.07,  |
-| above its centre (%)                   | 3.21   | 3.22    | 3.17   |
+| fine region, codes 8 to 19, below and  | 3.03,  | 3.03,   | 3.00,  |
+| above its centre (%)                   | 3.13   | 3.12    | 3.09   |
 +----------------------------------------+--------+---------+--------+
-| centre of the fine region (uA)         | 61.06  | 51.65   | 73.12  |
+| centre of the fine region (uA)         | 90.16  | 77.61   | 106.14 |
 +----------------------------------------+--------+---------+--------+
-| nfet replica at code 16 (uA)           | 61.96  | 52.42   | 74.19  |
+| nfet replica at code 16 (uA)           | 91.47  | 78.74   | 107.65 |
 +----------------------------------------+--------+---------+--------+
-| pfet replica at code 16 (uA)           | 58.29  | 49.67   | 69.34  |
+| pfet replica at code 16 (uA)           | 76.90  | 65.18   | 91.58  |
 +----------------------------------------+--------+---------+--------+
-| tail unit current at code 16 (uA)      | 10.19  | 9.90    | 10.53  |
+| tail unit current at code 16 (uA)      | 10.17  | 9.83    | 10.50  |
 +----------------------------------------+--------+---------+--------+
-| trim_settle_ns (both replicas to 0.1 %)| 345    | 346     | 343    |
+| trim_settle_ns (both replicas to 0.1 %)| 480    | 477     | 489    |
 +----------------------------------------+--------+---------+--------+
-| bias_power_uw at code 16               | 148.2  | 114.4   | 194.3  |
+| bias_power_uw at code 16               | 127.4  | 97.7    | 167.7  |
 +----------------------------------------+--------+---------+--------+
 
 4. Codes at the corners
@@ -141,7 +146,10 @@ that the schematic's estimate held, so its free-running frequency at a
 given code fell by 21 to 23 % (doc/failures/layout-node-load.rst). The
 diodes xnd, xnp and xpd were then narrowed by 1.32, which gives the ring
 1.32 times the current at every code, and xpt with them, so the tail
-unit is unchanged. The
+unit is unchanged. The routes from the core to the combiner's edge buffers
+and the combiner's own wire load estimates needed about 7 % more current
+at tt, and with the lighter edge buffers the scale was raised to 1.38 in
+all (doc/failures/tx-power-wire-loads.rst). The
 recorded sweep (runs/trim_sweep.md, schematic) places the pairs as listed
 below.
 
@@ -168,20 +176,22 @@ gives, so the law does not reach that crossing.
 bias_start ramps vdd from 0 V in 100 ns or 1 ms with code 16 on the pins.
 It reads the core current (drain current of xm1) at the end of the run,
 and settle_ns, the last time either replica is outside 0.1 % of its
-current 10 us after the ramp, counted from the start of the ramp.
+current 10 us after the ramp, counted from the start of the ramp. The
+figures are from ``make bias_start`` at each corner on commit ca1cd0d
+(schematic).
 
 +---------------------------------+--------+---------+--------+
 | Figure                          | tt     | ss_cold | ff_hot |
 +=================================+========+=========+========+
 | iref_ua, 100 ns ramp            | 2.20   | 1.68    | 3.00   |
 +---------------------------------+--------+---------+--------+
-| settle_ns, 100 ns ramp          | 1865   | 1791    | 1823   |
+| settle_ns, 100 ns ramp          | 1216   | 1861    | 1339   |
 +---------------------------------+--------+---------+--------+
 
 The core settles within about 1 us. The DAC gate line ps and the two
 outputs set settle_ns: after the start-up pulls release them, vbn and vbp
 approach their final values with time constants near 0.2 us, so 0.1 % takes
-close to 2 us (doc/failures/bias-output-settling.rst). A code step
+1.2 to 1.9 us (doc/failures/bias-output-settling.rst). A code step
 settles within 0.5 us (trim_settle_ns above). The whole-IP benches start
 from the bias's operating point, so this start time does not enter them.
 
@@ -202,9 +212,9 @@ switching from its current before the switching, in percent. The swing at
 +-------------------------------+--------+---------+--------+
 | Figure                        | tt     | ss_cold | ff_hot |
 +===============================+========+=========+========+
-| nfet replica mean shift (%)   | 0.062  | 0.039   | 0.046  |
+| nfet replica mean shift (%)   | 0.051  | 0.046   | 0.054  |
 +-------------------------------+--------+---------+--------+
-| pfet replica mean shift (%)   | 0.182  | 0.114   | 0.127  |
+| pfet replica mean shift (%)   | 0.149  | 0.136   | 0.151  |
 +-------------------------------+--------+---------+--------+
 
 With 400 um2 of MOS capacitor on both lines the pfet shift read 0.09 % at
@@ -217,9 +227,10 @@ capacitor was removed. The vbp line misses 0.1 % at every corner.
 A Pelgrom estimate from the kit's threshold constants (3.36 mV um for the
 nfet, 5.86 mV um for the pfet) and gm/I read from the device sizes gives
 the shares below for 1 sigma of the nfet replica current. The estimate was
-made before the last sizing change, which doubled xnc, xps and the DAC
-branches (smaller shares there) and shortened the core mirror from 16 to
-6 um (larger shares for xm9 and xm10), and it has not been redone. No
+made before the later sizing changes, which doubled xnc and xps,
+shortened the core mirror from 16 to 6 um (larger shares for xm9 and
+xm10), and then halved the DAC branches and xnd (larger shares for xps,
+xb0 and xnd), and it has not been redone. No
 mismatch simulation of kalo_bias alone has been run; the mismatch bench
 shows the effect on the whole transmitter.
 
@@ -241,7 +252,10 @@ shows the effect on the whole transmitter.
 | xm1, xm2    | core pair                          | 0.3       |
 +-------------+------------------------------------+-----------+
 
-The sum (root sum of squares) is about 1.8 %, against 1 %. xns, xnc, xps
+The sum (root sum of squares) is about 1.8 %, against 1 %. Halving the DAC
+branches and xnd raises the share of xps with xb0 to about 1.1 % and that
+of xnd to about 0.5 %, which takes the sum to about 1.9 % (arithmetic on
+the table, not simulated). xns, xnc, xps
 and xb0 run in moderate inversion at a few uA and must move to strong
 inversion (longer devices) to meet the budget.
 
@@ -250,12 +264,13 @@ inversion (longer devices) to meet the budget.
 
 The open points are listed below.
 
-- Power is 148 uW at tt and 194 uW at ff_hot, against about 60 uW, because
-  the DAC and vbp branch currents were raised for settling.
-- The replicas settle in 1.79 to 1.87 us after the ramp, against 1 us
+- Power is 127 uW at tt and 168 uW at ff_hot at code 16, against about
+  60 uW, because row trim_settle (at most 500 ns, read 477 to 489 ns) sets
+  the current of the vbn and vbp branches.
+- The replicas settle in 1.2 to 1.9 us after the ramp, against 1 us
   (doc/failures/bias-output-settling.rst).
-- The pfet replica's mean shifts by 0.11 to 0.18 % under the ripple
+- The pfet replica's mean shifts by 0.14 to 0.15 % under the ripple
   stimulus, against 0.1 %.
-- The mismatch estimate is 1.8 % against 1 % (section 7).
-- The span is 1.82 to 1.84 : 1 against 2 : 1. No law with the required
+- The mismatch estimate is about 1.9 % against 1 % (section 7).
+- The span is 1.80 to 1.81 : 1 against 2 : 1. No law with the required
   fine and outer steps can exceed about 1.97 : 1 (section 3).

@@ -81,9 +81,11 @@ and ps. The sizes are given in the table below.
 ======================================== ===== ========= ====== ==========================================
 Devices                                  Count W (um)    L (um) Reason
 ======================================== ===== ========= ====== ==========================================
-xap, xan, xbp, xbn (buffer inverters)    36    1.68/0.84 0.15   small ring load, edges far faster than
-                                                                the ring's
-xrap, xran, xrbp, xrbn (buffer latches)  36    0.84/0.42 0.15   half of the inverters, so the latch
+xap, xan, xbp, xbn (buffer inverters)    36    1.0/0.5   0.15   small ring load and crowbar current,
+                                                                edges far faster than the ring's
+xrap, xrbp (buffer latch pfets)          18    0.5       0.15   half of the inverter pfets
+xran, xrbn (buffer latch nfets)          18    0.42      0.25   half of the inverter nfets at the
+                                                                minimum width, so the latch
                                                                 regenerates without holding the state
 xcas (cascode, isolated p-well on cs)    1     12        0.15   low drop at the slow trough
 xstp, xstn (steering)                    2     12        0.15   low drop at the slow trough
@@ -94,7 +96,28 @@ xd1, xd2 (data inverters)                4     4/1.68    0.15   hold the steerin
 xh1, xh2 (range inverters)               4     1/0.42    0.15   static switch gate
 ======================================== ===== ========= ====== ==========================================
 
-The rf node carries a 20 fF wire load estimate for the route to the IP edge.
+Every switching net carries a wire load estimate to vss, at about 0.1 fF
+for each um of metal2, until the block is drawn. The ring inputs carry the
+routes from the drawn core's ports, all of one length so that the ring
+stays evenly loaded. The estimates are listed below.
+
+=================================== ======= ===============================
+Nets                                Load    Route
+=================================== ======= ===============================
+p0 to p8, n0 to n8 (ring inputs)    5 fF    core port to edge buffer, 50 um
+a0 to a8, b0 to b8                  2 fF    buffer to two stack gates, 20 um
+mp0 to mp8, mn0 to mn8              0.5 fF  metal1 jumper in the stack, 5 um
+leg_p, leg_n                        4 fF    nine upper drains and a steering
+                                            source, 40 um
+tail                                8 fF    eighteen lower sources and two
+                                            switches, 80 um
+ta, tb                              2 fF    eight tail units, 20 um
+cs                                  1 fF    steering drains to the cascode,
+                                            10 um
+db, dt                              2 fF    data inverter to a steering gate,
+                                            20 um
+rf                                  20 fF   to the IP edge
+=================================== ======= ===============================
 
 4. Sizing
 =========
@@ -107,6 +130,14 @@ swing in a small fraction of the stage delay. The latch is half the
 strength of the inverters. A stronger latch widens the hysteresis, so the
 outputs flip at a larger differential input, and the delay then depends on
 the differential slope, which is steeper at the injected stage.
+
+The input inverters conduct from both rails while a slow ring edge passes
+their threshold, and that crowbar current was most of the buffers' supply
+power. At 1.0/0.5 um they draw less of it and still drive the two stack
+gates and their 2 fF route in a small fraction of the stage delay
+(doc/failures/tx-power-wire-loads.rst). The latch nfets are at the
+minimum width, so they are 0.25 um long to stay at half the inverter's
+strength.
 
 Because the stack gates now swing rail to rail in a fraction of the stage
 delay, the stacks no longer need the width that the slow, overlapping ring
@@ -197,7 +228,8 @@ The combiner loads the ring, the bias and the pad as given in the table below.
 Load                                              Value
 ================================================= ================================
 each ring node                                    one buffer inverter input,
-                                                  1.68/0.15 pfet and 0.84/0.15 nfet
+                                                  1.0/0.15 pfet and 0.5/0.15 nfet,
+                                                  and the 5 fF route estimate
 vbtail gate load                                  16 units, W=2 L=1 each
 rf pin                                            xcas drain and the 20 fF wire estimate
 ================================================= ================================
