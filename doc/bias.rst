@@ -149,26 +149,29 @@ diodes xnd, xnp and xpd were then narrowed by 1.32, which gives the ring
 unit is unchanged. The routes from the core to the combiner's edge buffers
 and the combiner's own wire load estimates needed about 7 % more current
 at tt, and with the lighter edge buffers the scale was raised to 1.38 in
-all (doc/failures/tx-power-wire-loads.rst). The
-recorded sweep (runs/trim_sweep.md, schematic) places the pairs as listed
-below.
+all (doc/failures/tx-power-wire-loads.rst). The recorded sweep on the
+extracted core (trim/codes.csv, written by ``make trim`` and described in
+runs/trim_sweep.md) places the pairs as listed below. The step is the
+difference of the pair's free-running detuning in that record.
 
 +---------------------------+-----------+----------------------------------+
 | Condition                 | Codes     | Region                           |
 +===========================+===========+==================================+
-| tt                        | 12 and 13 | fine, 0.6 % steps                |
+| tt                        | 10 and 11 | fine, 0.4 % step                 |
 +---------------------------+-----------+----------------------------------+
-| ss_cold                   | 26 and 27 | upper coarse, about 2 % step     |
+| ss_cold                   | 29 and 30 | upper coarse, 1.4 % step         |
 +---------------------------+-----------+----------------------------------+
-| ff_hot                    | 5 and 6   | lower coarse, about 2.7 % step   |
+| ff_hot                    | 1 and 2   | lower coarse, 2.7 % step         |
 +---------------------------+-----------+----------------------------------+
-| ss, 1.98 V, -20 C         | 24 and 25 | upper coarse                     |
+| ss, 1.98 V, -20 C         | 22 and 23 | upper coarse, 2.2 % step         |
 +---------------------------+-----------+----------------------------------+
-| ss, 1.62 V, -20 C, res low| 5 and 6   | lower coarse                     |
+| ss, 1.62 V, -20 C, res low| 11 and 12 | fine, 0.3 % step                 |
++---------------------------+-----------+----------------------------------+
+| ff, 1.98 V, 85 C, res high| 23 and 24 | upper coarse, 2.7 % step         |
 +---------------------------+-----------+----------------------------------+
 
-At fast process, 85 C and 1.62 V the ring needs less current than code 0
-gives, so the law does not reach that crossing.
+At fast process, 85 C and 1.62 V the same record gives codes 1 and 2, in
+the lower coarse segment with a 1.8 % step.
 
 5. Start-up and settling
 ========================
