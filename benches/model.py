@@ -26,7 +26,9 @@ TRIM_PINS  = pins.TRIM_PINS
 TANK_START = 300e6           # AC sweep of the board and combiner output
 TANK_STOP  = 510e6
 TANK_POINTS = 841
-COMB_WINDOW = (0.42e-6, 0.6e-6)
+# The window opens 0.6 us in, because at ff_hot the ring's phase still
+# creeps by about a degree of carrier until then after the near-lock start.
+COMB_WINDOW = (0.6e-6, 0.78e-6)
 COMB_AGREEMENT = 0.02
 
 # ---------------------------------------------------------------- transistor run

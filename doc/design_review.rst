@@ -363,3 +363,23 @@ findings keep the numbers of that review.
        (``doc/failures/ring-duty-error.rst``,
        ``doc/failures/comb-spur-stage0.rst``).
      - Ring bench rows, spur and edge_spacing, duty rows.
+
+6. Supply power with wire loads
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With 5 fF on each core-to-combiner route, power_high read
+       0.934 mW at tt.
+     - high
+     - Wire loads on every combiner net, half-current trim DAC, lighter
+       edge buffers, law rescaled.
+     - Row power_high at the worse code (tx bench).

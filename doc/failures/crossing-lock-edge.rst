@@ -30,7 +30,12 @@ measured.
 3. Fix
 ======
 
-Open, listed in signoff/pending under the key crossings. The recorded pair
+With the wire load estimates of kalo_combiner and the law scaled again
+(doc/failures/tx-power-wire-loads.rst), the sweep puts code 22 at +1.20 %
+at this crossing, and in ``make crossings_tx`` at commit ca1cd0d both codes
+of the pair 22 and 23 hold lock in both ranges (runs/crossings_tx.md). The
+cause of the disagreement between the two benches has not been measured,
+so the margin of the recorded pairs at the crossings stays open. The recorded pair
 must keep a margin to the lock range at every crossing, as the own row
 lock_margin asks at the sign-off corners, which means a lock-range walk at
 the crossings and, where the coarse trim steps leave no pair with margin,
