@@ -32,7 +32,16 @@ of the walked lock range.
 3. Fix
 ======
 
-Not fixed. The three rows stand in signoff/pending. The sweep's choice of
-the best point must be checked against the ring bench's locked edge error
-at both codes, and the trim law needs finer steps where ff_hot now lies
-(signoff/pending keys trim_coarse_steps and ref_duty_cycle).
+The sweep's best-point scan stopped at -0.5 % of free-running detuning,
+while the typical best point lies below it, so the parabola through its
+lowest points could not find it. The scan now walks on downward while its
+lowest point is the smallest error (benches/ring.py). With that scan, the
+wire load estimates and the law scaled again
+(doc/failures/tx-power-wire-loads.rst), the pair at tt is 10 and 11 with
+code 10 first, and the sign-off run of commit 6e87569 read 0.62 degrees
+at 50 % duty, 0.82 at 49 % (row duty49 met) and 1.01 at 51 % (row duty51,
+still missed). At ff_hot code 1 now runs free at +2.14 % and the lock
+margin reads 1.0 % (row lock_margin met, 1.0 % at ss_cold too). duty51
+stands in signoff/pending, and the reference duty range waits for the
+duty-cycle corrector (key ref_duty_cycle). The coarse steps at ff_hot stay
+open (key trim_coarse_steps).
