@@ -41,13 +41,14 @@ at 1/1.38 of the density of the ring's starving nfets, which gives vbn. xnp
 copies 3.5 times the xnd current into xpd, a pfet diode at 1/1.38 of the
 density of the ring's starving pfets, which gives vbp, and xpt copies xpd
 into xtd, which gives vbtail. vbp and vbtail therefore follow the trimmed
-current. At code 16 and tt the DAC delivers 9.9 uA to vbn, its unselected
-branches draw 7.2 uA to vss, and the vbp branch carries 34.4 uA. These
-currents are set by settling rather than by power. The ring puts about
-2800 um2 of gate on vbp and 1000 um2 on vbn, and the diodes' gm sets the
-time constant of each line. vbn takes the DAC current, which sets half the
-DAC's power, so its branch is kept small and the vbp branch, which follows
-it, carries 3.5 times as much so that the two poles together settle within
+current. The block draws 127 uW at code 16 and tt (section 3).
+
+The output currents are set by settling rather than by power. The ring
+puts about 2800 um2 of gate on vbp and 1000 um2 on vbn, and the diodes' gm
+sets the time constant of each line. The DAC, its unselected branches
+included, runs at the current of the vbn line, so that line is kept at
+half the current that it once had, and the vbp branch, which follows it,
+carries enough for the two poles together to settle a code step within
 0.5 us (doc/failures/tx-power-wire-loads.rst). xcp is a MOS capacitor on
 vbp (to vdd).
 
@@ -199,8 +200,10 @@ settles within 0.5 us (trim_settle_ns above). The whole-IP benches start
 from the bias's operating point, so this start time does not enter them.
 
 With the start-up leg disconnected (tests/faults/bias_startup_open.patch)
-the core current read 1.7e-6 uA at tt with the 100 ns ramp and 2.4e-8 uA
-at ss_cold with the 1 ms ramp (bias_start, schematic).
+the core current read 1.6e-6 uA at tt with the 100 ns ramp and 2.2e-8 uA
+at ss_cold with the 1 ms ramp (bias_start, schematic, fault run of the
+sign-off of commit 69b0a92). At ff_hot the core still starts from leakage
+with the 1 ms ramp, so the fault is caught at tt and ss_cold.
 
 6. Ripple
 =========

@@ -145,9 +145,9 @@ edges required (doc/failures/comb-stack-drive.rst). Four micrometres carry
 the pulse current with a small drop and keep the buffer load low.
 
 The buffers present a much lighter load to the ring than the 20 um stacks
-of the first cut. The ring therefore reaches 45 MHz at a lower starving
-current, and the trim law and the recorded codes must be fitted again with
-this load (section 8).
+of the first cut. The ring's load is the buffer input and the 5 fF route
+estimate on each node, and the scale of the trim law and the recorded
+codes are fitted to it (doc/bias.rst, runs/trim_sweep.md).
 
 The output swing is limited by the cascode. At the rf peak the selected leg
 is idle and cs stops about one threshold below vdd, so the cascode sees a
@@ -190,34 +190,31 @@ loaded Q is 12.4.
 6. Performance
 ==============
 
-The figures of the buffered combiner are read by the tx bench
-(benches/tx.py, schematic) at every corner and range: output power, 45 MHz
-spur with data 0 and data 1, supply power, flips, settling and device
-stress. The table of earlier lock runs was measured on the unbuffered
-stacks and no longer applies.
+The figures of the combiner are read by the tx bench (benches/tx.py) at
+every corner and range: output power, 45 MHz spur with data 0 and data 1,
+supply power, flips, settling and device stress. The table gives the
+figures of the sign-off run of commit 69b0a92 (``bash .ci/run`` in a
+clean clone), with the drawn core extracted and the other blocks
+schematic, at the recorded codes. Supply power is that of the worse code
+of the pair, and the stress column names the device that sets it.
 
-The figures with the cascode in its isolated well are given in the table
-below, one tx bench run for each corner and range at the recorded codes.
-The stress column names the device that sets it.
-
-======= ===== ========== ========= ======== ======= =========================
+======= ===== ========== ========= ======== ======= ============================
 Corner  Range Pout       Spur      Supply   Settle  Stress
-======= ===== ========== ========= ======== ======= =========================
-tt      high  -11.97 dBm -53.6 dBc 0.808 mW 17.9 ns 2.029 V, xcas (vds)
-ss_cold high  -12.09 dBm -43.6 dBc 0.629 mW 9.4 ns  2.117 V, xcas (vds)
-ff_hot  high  -11.73 dBm -51.5 dBc 1.183 mW 23.9 ns 2.182 V, xdnp (vgd)
-tt      low   -15.85 dBm -44.7 dBc 0.701 mW 16.5 ns 1.951 V, xdnn (vds)
-ss_cold low   -16.03 dBm -49.4 dBc 0.542 mW 17.8 ns 1.765 V, ring latch (vgd)
-ff_hot  low   -15.58 dBm -47.6 dBc 1.052 mW 17.2 ns 2.182 V, xdnp (vgd)
-======= ===== ========== ========= ======== ======= =========================
+======= ===== ========== ========= ======== ======= ============================
+tt      high  -11.98 dBm -48.8 dBc 0.867 mW 17.9 ns 2.009 V, xcas (vds)
+ss_cold high  -12.08 dBm -41.5 dBc 0.697 mW 7.6 ns  1.868 V, xcas (vds)
+ff_hot  high  -11.93 dBm -47.4 dBc 1.175 mW 26.7 ns 2.111 V, ring latch pfet (vgs)
+tt      low   -15.68 dBm -43.2 dBc 0.766 mW 14.2 ns 1.939 V, ring latch pfet (vgs)
+ss_cold low   -15.62 dBm -43.8 dBc 0.613 mW 14.8 ns 1.777 V, ring latch pfet (vgs)
+ff_hot  low   -15.90 dBm -45.8 dBc 1.050 mW 23.0 ns 2.110 V, ring latch pfet (vgs)
+======= ===== ========== ========= ======== ======= ============================
 
 Every run holds two correct flips at each code and no slip. The cascode
-peaks of the high range are set at the first data toggle of the run
-(doc/failures/comb-flip-charge-sharing.rst). While locked, xcas sees at
-most 1.84 V at ss_cold, 1.78 V at tt and 1.74 V at ff_hot. The ff_hot
-figures are set by the injection lines
-(doc/failures/tx-inject-line-overshoot.rst). The well adds no load on the
-ring nodes, so the recorded codes still apply.
+peak of the high range is set at a data toggle
+(doc/failures/comb-flip-charge-sharing.rst), and at ff_hot a latch pfet of
+ring stage 1 sets the worst device voltage (own row stress).
+The model bench's transistor run puts the buffers and logic at 102 uW at
+tt in the high range (doc/datasheet.rst, section 6).
 
 7. Loads on other blocks
 ========================
@@ -237,21 +234,11 @@ rf pin                                            xcas drain and the 20 fF wire 
 8. Open items
 =============
 
-The lighter ring load moved the trimmed starving current at tt from about
-105 uA to about 61 uA. The output mirrors of kalo_bias were scaled for it,
-and the trim law and recorded codes were set again (doc/bias.rst,
-runs/trim_sweep.md). The tail unit carries about 10.2 uA at tt.
-
-The buffers draw their supply from vdd on every ring edge. In the
-clean-clone run of .ci/run the whole IP drew 0.807 mW at tt in the high
-range (tx bench, schematic), under the 0.9 mW row, although the combiner
-and coil are expected to exceed their own 220 uW budget.
-
-The output cascode still sees 2.03 V at tt and 2.12 V at ss_cold from drain
-to source at a data toggle in the high range, from charge sharing between
-cs and the unselected leg. At ff_hot the injection lines and the ring
-overshoot set the worst device voltage (own row stress, tx bench).
+The output cascode still sees 2.01 V at tt from drain to source at a data
+toggle in the high range, from charge sharing between cs and the
+unselected leg. At ff_hot the injection lines and the ring overshoot set
+the worst device voltage (own row stress, tx bench).
 
 The tail units couple the tail-node swing into vbtail, and the combiner has
-no decoupling on that node. Runs at the crossings of the corner ranges
-were not made with the buffered combiner.
+no decoupling on that node. The wire loads are estimates until the block
+is drawn.

@@ -61,8 +61,9 @@ rf             output    open drain of the output cascode, to the coil and match
 ============== ========= =====================================================
 
 The reference duty range of 49 to 51 % is meant to hold the edge error
-within 1 degree at tt (own rows duty49 and duty51 of the ring bench), but
-the extracted core reads 1.25 and 1.48 degrees there. The range of an
+within 1 degree at tt (own rows duty49 and duty51 of the ring bench). The
+extracted core reads 0.82 degrees at 49 % and 1.01 degrees at 51 %, so
+the 51 % end misses by 0.01 degree. The range of an
 ordinary clock source, 45 to 55 %, needs a duty-cycle corrector that is not
 built (doc/failures/duty-corrector-residual.rst).
 
@@ -114,14 +115,14 @@ exactly this procedure. The recorded codes are listed below.
 =============== ======= ==============================
 Conditions      Codes   Free-running detuning
 =============== ======= ==============================
-tt              10, 11  -0.31 and -0.77 %
-ss_cold         29, 30  +0.93 and -0.64 %
-ff_hot          1, 2    +2.93 and +0.21 %
+tt              10, 11  -0.54 and -0.97 %
+ss_cold         29, 30  +1.45 and +0.02 %
+ff_hot          1, 2    +2.14 and -0.53 %
 =============== ======= ==============================
 
 The four crossings of the specified ranges have codes too
 (runs/trim_sweep.md, extracted core): 1 and 2 at fast process, 1.62 V and
-85 C, 22 and 23 at slow process, 1.98 V and -20 C, 9 and 10 at slow
+85 C, 22 and 23 at slow process, 1.98 V and -20 C, 11 and 12 at slow
 process with low resistors, and 23 and 24 at fast process with high
 resistors.
 
@@ -130,7 +131,7 @@ resistors.
 
 The table below gives the worst figure of each row at each sign-off
 corner, in the high range unless the row names the low range. Every figure
-comes from the sign-off run of commit 2372ce8 (``bash .ci/run`` in a
+comes from the sign-off run of commit 69b0a92 (``bash .ci/run`` in a
 clean clone, which runs ``signoff run signoff/kalo_tx.toml``), with the
 drawn core extracted and the other blocks schematic. The model bench's
 figures and the plots of figures 2 to 4 come from the same run. The bench of
@@ -141,33 +142,34 @@ Row (bench)                                     tt            ss_cold       ff_h
 =============================================== ============= ============= ============= =====================
 correct flips of two toggles, each code (tx)    2, low 2      2, low 2      2, low 2      at least 2
 slips over 2 us, both codes (tx)                0, low 0      0, low 0      0, low 0      0
-flip settling to 10 degrees (tx)                7.1 ns,       9.5 ns,       26.6 ns,      at most 50 ns
-                                                low 16.5 ns   low 16.7 ns   low 22.9 ns
-output power, high range (tx)                   -12.10 dBm    -11.97 dBm    -12.12 dBm    at least -14 dBm
-output power, low range (tx)                    -16.18 dBm    -15.99 dBm    -16.40 dBm    at least -20 dBm
-supply power, high range (tx)                   0.896 mW      0.719 mW      1.263 mW      at most 0.9 mW at tt
-supply power, low range (tx)                    0.790 mW      0.627 mW      1.133 mW      stretch 0.35 mW at tt
-45 MHz spur at the load, worse data value (tx)  -49.8 dBc,    -42.4 dBc,    -46.8 dBc,
-                                                low -44.0     low -43.9     low -44.6
-largest device voltage, own row stress (tx)     2.10 V,       1.99 V,       2.11 V,       at most 1.98 V
+flip settling to 10 degrees (tx)                17.9 ns,      7.6 ns,       26.7 ns,      at most 50 ns
+                                                low 14.2 ns   low 14.8 ns   low 23.0 ns
+output power, high range (tx)                   -11.98 dBm    -12.08 dBm    -11.93 dBm    at least -14 dBm
+output power, low range (tx)                    -15.68 dBm    -15.62 dBm    -15.90 dBm    at least -20 dBm
+supply power, high range, worse code (tx)       0.867 mW      0.697 mW      1.175 mW      at most 0.9 mW at tt
+supply power, low range, worse code (tx)        0.766 mW      0.613 mW      1.050 mW      stretch 0.35 mW at tt
+45 MHz spur at the load, worse data value (tx)  -48.8 dBc,    -41.5 dBc,    -47.4 dBc,
+                                                low -43.2     low -43.8     low -45.8
+largest device voltage, own row stress (tx)     2.01 V,       1.87 V,       2.11 V,       at most 1.98 V
                                                 low 1.94 V    low 1.78 V    low 2.11 V
-lock range in free-running detuning (ring)      -5.27 to      -4.14 to      -6.29 to
-                                                +2.69 %       +2.43 %       +2.93 %
-lock margin, own row (ring)                     3.0 %         1.5 %         0.0 %         at least 1.0 %
-start from the worst phase, own row (ring)      380 ns        336 ns        358 ns        at most 500 ns
-model against transistors, output power (model) 0.38 dB,      0.50 dB,      0.49 dB,      at most 1 dB
-                                                low 0.15 dB   low 0.15 dB   low 0.09 dB
+lock range in free-running detuning (ring)      -5.47 to      -4.48 to      -7.03 to
+                                                +1.96 %       +2.45 %       +3.14 %
+lock margin, own row (ring)                     2.5 %         1.0 %         1.0 %         at least 1.0 %
+start from the worst phase, own row (ring)      447 ns        447 ns        269 ns        at most 500 ns
+model against transistors, output power (model) 0.51 dB,      0.60 dB,      0.65 dB,      at most 1 dB
+                                                low 0.11 dB   low 0.15 dB   low 0.07 dB
 bias core current after a ramp (bias_start)     2.20 uA       1.68 uA       3.00 uA       at least 1.0 uA
 =============================================== ============= ============= ============= =====================
 
 Further rows of the trim, the bias and the injection driver are listed
-in the README with their figures. The stress row misses at every corner
-in the high range, at tt and ss_cold on the output cascode (drain to
-source, at a data toggle that meets an rf crest), and at ff_hot in both
-ranges on a latch pfet of the ring (gate to source, from the ring node's
-swing past the rails), see section 10. The high range draws 0.896 mW at
-tt, 0.4 % under the row's 0.9 mW, because the drawn core's node wiring
-needs 1.32 times the starving current (doc/failures/layout-node-load.rst).
+in the README with their figures. The stress row misses at tt in the high
+range on the output cascode (drain to source, at a data toggle that meets
+an rf crest), and at ff_hot in both ranges on a latch pfet of the ring
+(gate to source, from the ring node's swing past the rails), see section
+10. The high range draws 0.867 mW at tt at the worse code of the pair,
+3.7 % under the row's 0.9 mW, with an estimated wire load on every
+switching net of kalo_combiner and on the eighteen routes from the core
+to its edge buffers (doc/failures/tx-power-wire-loads.rst).
 
 .. figure:: img/spectrum.png
 
@@ -188,22 +190,23 @@ table gives the power in uW (model bench, extracted core).
 Block                           tt     ss_cold ff_hot tt      ss_cold ff_hot
                                 high   high    high   low     low     low
 =============================== ====== ======= ====== ======= ======= =======
-kalo_bias                       146    130     180    146     130     180
+kalo_bias                       125    115     152    125     115     152
 kalo_inject                     13     10      19     13      10      19
-kalo_ring                       369    279     505    369     279     506
-kalo_combiner buffers and logic 112    65      271    109     64      267
-output current through the coil 263    242     291    154     149     162
-total from the board supply     904    725     1266   792     631     1134
+kalo_ring                       379    286     518    379     286     518
+kalo_combiner buffers and logic 102    66      208    99      63      203
+output current through the coil 254    224     286    154     143     162
+total from the board supply     873    700     1182   769     617     1054
 =============================== ====== ======= ====== ======= ======= =======
 
-This run reads 0.904 mW in the high range at tt, and the tx bench, which
-the row power_high reads, 0.896 mW over its longer windows with both data
-values, against the row's 0.9 mW. The low range draws 0.792 mW at tt,
-more than twice the stretch row's 0.35 mW. kalo_ring draws 369 uW at tt,
-1.26 times its draw before the core was drawn, because the starving
-current was raised by 1.32 for the drawn node load. At tt kalo_bias draws
-146 uW against the plan's 60 uW, and kalo_combiner with its output current
-375 uW against 220 uW. The buffers' power rises about four times from
+This run reads 0.873 mW in the high range at tt, and the tx bench, which
+the row power_high reads, 0.867 mW over its longer windows with both data
+values at the worse code, against the row's 0.9 mW. The low range draws
+0.769 mW at tt, more than twice the stretch row's 0.35 mW. kalo_ring draws
+379 uW at tt, because the starving current was raised by 1.38 for the
+drawn node load and the route loads. At tt kalo_bias draws 125 uW against
+the plan's 60 uW, because row trim_settle sets the current of its vbn and
+vbp branches (doc/bias.rst), and kalo_combiner with its output current
+356 uW against 220 uW. The buffers' power rises about three times from
 ss_cold to ff_hot.
 
 7. Mismatch
@@ -214,24 +217,28 @@ in the high range, with the drawn core extracted. Each sample starts at the reco
 code from the pins by the procedure of section 4 and is measured with
 data 0 and data 1. Figure 3 shows the edge error and spur of each sample.
 
-====== ===== ============== =========
-Sample Code  Edge error     Spur
-====== ===== ============== =========
-1      11    0.74 degrees   -50.8 dBc
-2      9     0.77 degrees   -35.8 dBc
-3      10    1.21 degrees   -36.7 dBc
-4      12    0.53 degrees   -41.3 dBc
-5      14    0.31 degrees   -43.3 dBc
-6      14    1.29 degrees   -38.9 dBc
-7      14    1.18 degrees   -41.4 dBc
-8      12    1.50 degrees   -34.5 dBc
-====== ===== ============== =========
+====== ===== ========= ============== =========
+Sample Code  Detuning  Edge error     Spur
+====== ===== ========= ============== =========
+1      10    +0.04 %   0.41 degrees   -41.5 dBc
+2      9     -0.99 %   1.12 degrees   -34.6 dBc
+3      11    -1.71 %   1.91 degrees   -34.3 dBc
+4      9     +1.25 %   1.27 degrees   -38.6 dBc
+5      10    +1.49 %   1.57 degrees   -36.2 dBc
+6      10    +0.91 %   1.19 degrees   -35.8 dBc
+7      10    +0.92 %   1.01 degrees   -35.5 dBc
+8      13    +1.50 %   1.80 degrees   -31.9 dBc
+====== ===== ========= ============== =========
 
-Samples 3, 6, 7 and 8 miss the 1 degree edge row. The search from the
-pins keeps the code with the smallest 45 MHz sideband, which with the
-buffered combiner hardly moves with detuning, so it does not tell the best
-code (doc/failures/mismatch-recorded-code.rst). Every sample meets the
--30 dBc spur row, and six of eight the -36 dBc stretch row.
+Seven of the eight samples miss the 1 degree edge row, and each sample's
+error follows its locked detuning (d = 18 t_s / T - 1 over the eight
+uninjected stages). The search from the pins keeps the code
+with the smallest 45 MHz sideband, which with the buffered combiner hardly
+moves with detuning, so it does not tell the best code
+(doc/failures/mismatch-recorded-code.rst). Every sample meets the -30 dBc
+spur row, and three of eight the -36 dBc stretch row. The netlists without
+the wire load estimates read 0.31 to 1.50 degrees with the same seeds
+(doc/failures/tx-power-wire-loads.rst).
 
 .. figure:: img/mismatch_edges.png
 
@@ -239,8 +246,8 @@ code (doc/failures/mismatch-recorded-code.rst). Every sample meets the
    (mismatch bench, extracted core).
 
 The same eight samples were run at ss_cold and at ff_hot by ``make
-mismatch_corners`` (runs/mismatch_corners.csv, from commit 2c1b567, extracted
-core, high range). The table gives each sample's chosen code, the
+mismatch_corners`` (runs/mismatch_corners.csv, from commit 51cd4bb, extracted
+core, high range, the same circuits as the sign-off run). The table gives each sample's chosen code, the
 detuning of the eight uninjected stages of the locked ring
 (d = 18 t_s / T - 1), and its figures.
 
@@ -248,22 +255,23 @@ detuning of the eight uninjected stages of the locked ring
 Sample ss_cold                            ff_hot
        code, detuning, edge error, spur   code, detuning, edge error, spur
 ====== ================================== ==================================
-1      29, +0.80 %, 1.16 deg, -45.3 dBc   2, +0.19 %, 0.52 deg, -51.8 dBc
-2      28, +1.42 %, 1.57 deg, -37.2 dBc   1, +1.66 %, 1.64 deg, -33.6 dBc
-3      28, +1.77 %, 1.79 deg, -38.4 dBc   3, -4.86 %, 4.79 deg, -33.1 dBc
-4      28, +2.63 %, 2.47 deg, -41.8 dBc   2, +1.02 %, 1.09 deg, -40.0 dBc
-5      31, -1.44 %, 1.84 deg, -42.4 dBc   3, -0.83 %, 0.94 deg, -42.7 dBc
-6      30, +0.23 %, 0.76 deg, -38.2 dBc   3, -1.39 %, 1.48 deg, -36.8 dBc
-7      29, +1.38 %, 1.51 deg, -42.2 dBc   3, -1.67 %, 1.62 deg, -37.1 dBc
-8      30, +1.83 %, 2.02 deg, -39.2 dBc   4, -2.05 %, 2.22 deg, -36.7 dBc
+1      30, -0.47 %, 1.05 deg, -40.6 dBc   2, +0.10 %, 0.45 deg, -43.7 dBc
+2      30, -2.31 %, 2.82 deg, -34.6 dBc   3, -5.13 %, 5.11 deg, -32.1 dBc
+3      28, +2.12 %, 2.13 deg, -37.6 dBc   3, -5.30 %, 5.36 deg, -32.6 dBc
+4      31, -2.13 %, 2.82 deg, -39.0 dBc   2, +0.98 %, 1.04 deg, -38.9 dBc
+5      31, -0.65 %, 1.03 deg, -39.9 dBc   3, -1.10 %, 1.19 deg, -38.1 dBc
+6      30, +0.97 %, 1.35 deg, -35.9 dBc   1, +3.28 %, 3.29 deg, -20.0 dBc, 2 slips
+7      29, +1.84 %, 1.81 deg, -36.3 dBc   2, +0.97 %, 1.02 deg, -35.0 dBc
+8      30, +1.85 %, 2.05 deg, -28.8 dBc   2, +3.08 %, 3.11 deg, -33.1 dBc
 ====== ================================== ==================================
 
-Every sample meets the -30 dBc spur row at both corners. The edge row of
-1 degree is missed by seven samples at ss_cold and six at ff_hot, where
-the search left samples up to 2.6 % and 4.9 % detuned, because
-the coarse trim steps at these corners and the sideband criterion of the
-search both leave the code far from the best point
-(doc/failures/mismatch-recorded-code.rst).
+One sample at each corner misses the -30 dBc spur row: sample 8 at ss_cold
+reads -28.8 dBc, and sample 6 at ff_hot, left at code 1 with 3.3 % of
+detuning, slips and reads -20.0 dBc. The edge row of 1 degree is missed by
+all eight samples at ss_cold and seven at ff_hot, where the search left
+samples up to 2.3 % and 5.3 % detuned, because the coarse trim steps at
+these corners and the sideband criterion of the search both leave the
+code far from the best point (doc/failures/mismatch-recorded-code.rst).
 
 8. Real-number model
 ====================
@@ -308,25 +316,25 @@ and from the transistor run).
 Figure                      tt      ss_cold ff_hot  tt      ss_cold ff_hot
                             high    high    high    low     low     low
 =========================== ======= ======= ======= ======= ======= =======
-code                        11      30      2       11      30      2
-d_free (%)                  -0.77   -0.64   +0.21   -0.77   -0.64   +0.21
-walked lock range (%)       -5.27   -4.14   -6.29   -5.27   -4.14   -6.29
-                            to 2.73 to 2.36 to 3.71 to 2.73 to 2.36 to 3.71
-i1, block run (uA)          187.0   193.2   189.5   110.2   112.3   108.0
-h_peak (ohm)                453.6   453.9   451.1   455.1   456.0   452.6
-f_tank (MHz)                409.50  409.75  409.25  409.75  409.75  409.25
-loaded Q                    11.97   11.97   11.92   12.01   12.02   11.95
-output power, model (dBm)   -11.72  -11.46  -11.62  -16.32  -16.14  -16.48
-output power, transistors   -12.10  -11.97  -12.11  -16.17  -15.99  -16.39
-pout_error_db (row 1 dB)    0.38    0.50    0.49    0.15    0.15    0.09
-flip settling, model (ns)   18.8    19.3    18.3    19.4    19.4    18.4
-flip settling, transistors  7.4     7.7     7.3     17.0    17.3    14.5
-pull-in, model (ns)         683     760     498     683     760     498
-PRBS rms phase error (deg)  2.93    2.92    2.93    2.92    2.92    2.94
+code                        10      30      2       10      30      2
+d_free (%)                  -0.54   +0.02   -0.53   -0.54   +0.02   -0.53
+walked lock range (%)       -5.04   -4.48   -7.03   -5.04   -4.48   -7.03
+                            to 1.96 to 2.02 to 2.97 to 1.96 to 2.02 to 2.97
+i1, block run (uA)          192.8   193.7   197.8   116.8   117.2   114.8
+h_peak (ohm)                453.3   453.7   450.5   454.9   455.9   452.1
+f_tank (MHz)                409.50  409.50  409.25  409.50  409.75  409.25
+loaded Q                    11.96   11.97   11.91   12.00   12.02   11.94
+output power, model (dBm)   -11.46  -11.41  -11.26  -15.78  -15.77  -15.95
+output power, transistors   -11.97  -12.01  -11.92  -15.67  -15.62  -15.88
+pout_error_db (row 1 dB)    0.51    0.60    0.65    0.11    0.15    0.07
+flip settling, model (ns)   18.8    18.8    18.3    18.9    19.4    18.3
+flip settling, transistors  7.6     8.0     7.4     17.3    17.6    14.6
+pull-in, model (ns)         718     724     498     718     724     498
+PRBS rms phase error (deg)  2.93    2.93    2.93    2.93    2.92    2.94
 =========================== ======= ======= ======= ======= ======= =======
 
-The model reads 0.4 to 0.5 dB above the transistors in the high range and
-within 0.15 dB in the low range. The PRBS row reports the rms phase error
+The model reads 0.5 to 0.65 dB above the transistors in the high range
+and within 0.15 dB in the low range. The PRBS row reports the rms phase error
 of the model over 64 bits of a PRBS7 at 120 kbps. It is about 2.9 degrees at
 every corner and is set by the flips themselves, during which the
 envelope passes through zero.
@@ -337,8 +345,8 @@ envelope passes through zero.
    model, tt, high range (model bench, extracted core and model).
 
 The model's pull-in time uses Adler's equation with the walked lock range
-and reads 0.5 to 0.8 us, while the ring bench's starts settle in
-336 to 380 ns. The injection's phase characteristic is steeper near the lock
+and reads 0.5 to 0.7 us, while the ring bench's starts settle in
+269 to 447 ns. The injection's phase characteristic is steeper near the lock
 point than a sine (doc/phase_noise.rst, section 4), so the model's pull-in
 is conservative. The model takes a flip as an instant reversal of the
 tank's drive, and its settling is compared with the transistors' in the
@@ -377,39 +385,38 @@ up to a few MHz, 22 to 29 dB above the ring's own device noise.
 The items below are not met or not built. Each stands in
 signoff/pending with its reason, and the sign-off run prints them.
 
-- Device voltage (own row stress): 1.99 to 2.11 V against 1.98 V, on the
-  output cascode at a data toggle in the high range at tt and ss_cold,
-  and on a latch pfet of the ring at ff_hot in both ranges.
-- Edge spacing with mismatch: samples 3, 6, 7 and 8 at tt read 1.18 to
-  1.50 degrees against 1 degree on the extracted core (section 7).
+- Device voltage (own row stress): 2.01 to 2.11 V against 1.98 V, on the
+  output cascode at a data toggle in the high range at tt, and on a latch
+  pfet of the ring at ff_hot in both ranges.
+- Edge spacing with mismatch: seven of the eight samples at tt read 1.01
+  to 1.91 degrees against 1 degree on the extracted core (section 7).
 - Core spacing (own row core_spacing of signoff/kalo_ring.toml): the
   layout's share of the free-running core's crossing error reads 0.290
   and 0.646 degrees at tt and ff_hot against 0.25 (doc/layout.rst). The
   drawn core carries 29 to 32 fF of wiring on each ring node, about three
   times the schematic's estimate.
 - Mismatch at ss_cold and ff_hot: of the eight samples of ``make
-  mismatch_corners``, seven at ss_cold and six at ff_hot miss the 1 degree
-  edge row, with up to 2.47 and 4.79 degrees (section 7).
-- Reference duty cycle: 49 and 51 % read 1.25 and 1.48 degrees of edge
-  error at tt against 1 degree (own rows duty49 and duty51), and 45 to
-  55 % needs a
-  duty-cycle corrector (doc/failures/duty-corrector-residual.rst).
-- Trim: the span is 1.80 to 1.82 : 1 against the own row's 2 : 1, and the
-  coarse steps leave up to 2.7 % of detuning at ff_hot, where code 1 of
-  the recorded pair sits at the upper end of the lock range (own row
-  lock_margin, 0 % against 1 %).
-- Crossings: every crossing has a pair of codes, but the injection
-  drivers' skew reads 21 and 36 ps at two of them against 12 ps
-  (runs/crossings.md). In the tx bench at the crossings (runs/crossings_tx.md,
-  extracted core) code 22 of the pair slips 8 times in 2 us at slow
-  process, 1.98 V and -20 C, the output cascode sees 2.23 V there, and the
-  high range gives -13.87 dBm at fast process, 1.62 V and 85 C
-  (doc/failures/crossing-lock-edge.rst).
-- Bias: kalo_bias settles in 1.8 to 1.9 us after a 100 ns supply ramp
-  against the own row's 1 us, and its replicas shift by 0.13 to 0.15 %
-  under the 405 MHz ring load against 0.1 %.
-- Low-range supply power is 0.790 mW at tt against the 0.35 mW stretch
-  row.
+  mismatch_corners``, all eight at ss_cold and seven at ff_hot miss the
+  1 degree edge row, with up to 2.82 and 5.36 degrees, and one sample at
+  each corner misses the -30 dBc spur row (section 7).
+- Reference duty cycle: 51 % reads 1.01 degrees of edge error at tt
+  against 1 degree (own row duty51), and 45 to 55 % needs a duty-cycle
+  corrector (doc/failures/duty-corrector-residual.rst).
+- Trim: the span is 1.80 to 1.81 : 1 against the own row's 2 : 1, and the
+  coarse steps leave up to 2.5 % of detuning at ff_hot, where code 1 of
+  the recorded pair runs free at +2.14 %.
+- Crossings: every crossing has a pair of codes and locks at both in the
+  tx bench, but the injection drivers' skew reads 21 and 36 ps at two of
+  them against 12 ps (runs/crossings.md), and a ring latch pfet sees
+  2.11 V at the two crossings at 1.98 V (runs/crossings_tx.md, extracted
+  core). The high range gives -13.57 dBm at fast process, 1.62 V and 85 C.
+- Bias: kalo_bias settles in 1.2 to 1.9 us after a 100 ns supply ramp
+  against the own row's 1 us, and its replicas shift by 0.14 to 0.15 %
+  under the 405 MHz ring load against 0.1 %. It draws 125 uW at tt against
+  the plan's 60 uW.
+- Supply power: 0.867 mW at tt in the high range meets the 0.9 mW row with
+  3.7 % of margin, short of the 5 % that the power budget keeps. Low-range
+  supply power is 0.766 mW at tt against the 0.35 mW stretch row.
 
 The phase_noise bench is listed in signoff/kalo_tx.toml but no row reads
 it, so the sign-off run does not run it. Its figures in section 9 come

@@ -128,8 +128,9 @@ p0 - n0 crossing and the lag of that crossing spreads by at most
 (10 degrees of carrier) of its final value.
 
 ``ring.py --sweep`` finds the recorded pair. It bisects the codes on d_free
-to the one nearest +1 %, steps the reference of a locked run on it from
--0.5 to +2.5 % d_free, fits the smallest differential edge error, and
+to the one nearest +1 %, steps the reference of a locked run on it down
+from +2.5 to -0.5 % d_free, and on down to at most -3 % while the lowest
+point has the smallest differential edge error, fits that smallest error, and
 returns the two adjacent codes whose d_free straddles that best point,
 after checking that both lock. trim/record.py runs it at every condition
 of trim/sweep.toml and writes trim/codes.csv.
@@ -138,36 +139,37 @@ of trim/sweep.toml and writes trim/codes.csv.
 ==========
 
 The figures below come from the ring bench in the sign-off run of commit
-2372ce8 (``bash .ci/run`` in a clean clone), with the drawn core extracted
+69b0a92 (``bash .ci/run`` in a clean clone), with the drawn core extracted
 and the other blocks schematic, at the recorded codes (trim/codes.csv).
 The first code is the one nearer the best point.
 
 =============================================== ========== ========== ========== =============
 Figure                                          tt         ss_cold    ff_hot     Limit
 =============================================== ========== ========== ========== =============
-codes (first, other)                            11, 10     30, 29     2, 1
-d_free of the codes (%)                         -0.77,     -0.64,     +0.21,
-                                                -0.31      +0.93      +2.93
-lock range in d_free (%)                        -5.27 to   -4.14 to   -6.29 to
-                                                +2.69      +2.43      +2.93
-lock_margin_pct                                 3.0        1.5        0.0        at least 1.0
-edge error at the first code (degrees)          0.82       1.52       0.75
-edge error at the other code (degrees)          0.43       1.15       2.23
-single-ended error at the first code (degrees)  4.06       5.63       2.18
-edge error at 49 and 51 % duty (degrees)        1.25, 1.48 2.24, 2.50 0.97, 1.11 at most 1.0 at tt
-edge slope above, below (degrees per 1 %)       0.03, 0.80 0.74, 1.43 0.43, 0.29
-start_phase_ns                                  380        336        358        at most 500
+codes (first, other)                            10, 11     30, 29     2, 1
+d_free of the codes (%)                         -0.54,     +0.02,     -0.53,
+                                                -0.97      +1.45      +2.14
+lock range in d_free (%)                        -5.47 to   -4.48 to   -7.03 to
+                                                +1.96      +2.45      +3.14
+lock_margin_pct                                 2.5        1.0        1.0        at least 1.0
+edge error at the first code (degrees)          0.62       0.79       1.20
+edge error at the other code (degrees)          1.04       1.57       1.73
+single-ended error at the first code (degrees)  4.12       5.78       2.53
+edge error at 49 and 51 % duty (degrees)        0.82, 1.01 1.33, 1.63 0.95, 1.21 at most 1.0 at tt
+edge slope above, below (degrees per 1 %)       0.55, 0.46 0.48, 1.24 0.16, 0.03
+start_phase_ns                                  447        447        269        at most 500
 =============================================== ========== ========== ========== =============
 
 6. Open items
 =============
 
 A duty range of 45 to 55 % needs a duty-cycle corrector in kalo_inject.
-On the extracted core the duty rows miss at tt (1.25 and 1.48 degrees),
-and at ss_cold the duty points read 2.24 and 2.50 degrees
+On the extracted core the 51 % duty row misses at tt (1.01 degrees, 0.82
+at 49 %), and at ss_cold the duty points read 1.33 and 1.63 degrees
 (doc/failures/extracted-core-rows.rst). At ff_hot the other code sits
-2.7 % from the best point, in a coarse step of the trim law, at the upper
-end of the lock range, and reads 2.23 degrees. The bench costs about 25 CPU minutes for each corner against
-about 5, most of it in the two lock-range walks and the 50 ps locked run at
-the first code, and its side-by-side runs take about 15 minutes of wall
-time.
+2.5 % from the best point, in a coarse step of the trim law, 1.0 % from
+the upper end of the lock range, and reads 1.73 degrees.
+
+The bench costs about 9 CPU minutes for each corner against about 5, most
+of it in the two lock-range walks and the 50 ps locked run at the first
+code.

@@ -84,3 +84,10 @@ With the drawn core's capacitance-only extraction in every whole-IP bench
 (924 capacitors and 314 device fingers in place of 180 devices), the tx
 bench reads 6.0 to 6.7 CPU minutes for each simulated microsecond in the
 sign-off run of commit 730139b, about 40 % more than on the schematic.
+
+The sign-off run of commit 69b0a92, after the trim DAC was halved and the
+edge buffers made lighter (doc/failures/tx-power-wire-loads.rst), took
+1,943 s on 8 cores, 1,683 s for the rows and 224 s for the faults, and the
+tx bench read 2.7 to 2.9 CPU minutes for each simulated microsecond. The
+cause of the drop from 6.6 to 7.4 has not been measured, so the budget of
+1 stays open.

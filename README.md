@@ -28,7 +28,7 @@ The top cell kalo_tx has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| ref | input | 45 MHz reference, CMOS levels, duty cycle 49 to 51 % (ring bench rows duty49 and duty51, at most 1 degree of edge error at tt, which the extracted core misses) |
+| ref | input | 45 MHz reference, CMOS levels, duty cycle 49 to 51 % (ring bench rows duty49 and duty51, at most 1 degree of edge error at tt; the extracted core reads 0.82 and 1.01 degrees) |
 | data | input | BPSK bit, 0 and 1 give carrier phases 180 degrees apart |
 | high_range | input | 1 selects the high range, 0 the low range with half the tail current |
 | trim4 to trim0 | input | starving current code, from trim/codes.csv or the search from the pins below |
@@ -41,10 +41,10 @@ reference. The mismatch bench uses the same procedure.
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 2372ce8 (`bash
+The figures below come from the sign-off run of commit 69b0a92 (`bash
 .ci/run` on a clean clone with an empty HOME and ../shared beside it,
-5,199 s of wall time on 8 cores, of which 4,407 s in the spec group of
-kalo_tx and 712 s for its three planted faults, all caught). It ended
+1,943 s of wall time on 8 cores, of which 1,683 s in the spec group of
+kalo_tx and 224 s for its three planted faults, all caught). It ended
 SIGNOFF OPEN for both configurations: every failed item is listed in
 `signoff/pending`, and the layout fault of signoff/kalo_ring.toml was
 caught too. Every whole-IP figure simulates the drawn core's
@@ -63,35 +63,39 @@ rows.
 |---|---|---|---|---|
 | function_tt, function: correct flips of two toggles at each code of the pair (tx) | 2, low range 2 | 2, low range 2 | 2, low range 2 | at least 2 |
 | lock: slips over 2 us at both codes (tx) | 0, low range 0 | 0, low range 0 | 0, low range 0 | 0 |
-| flip_settle (tx) | 7.1 ns, low range 16.5 ns | 9.5 ns, low range 16.7 ns | 26.6 ns, low range 22.9 ns | at most 50 ns |
-| pout_high (tx) | -12.10 dBm | -11.97 dBm | -12.12 dBm | at least -14 dBm |
-| pout_low (tx, low range) | -16.18 dBm | -15.99 dBm | -16.40 dBm | at least -20 dBm |
-| power_high (tx) | 0.896 mW | 0.719 mW | 1.263 mW | at most 0.9 mW at tt |
-| power_low_stretch (tx, low range) | 0.790 mW | 0.627 mW | 1.133 mW | at most 0.35 mW at tt, stretch |
-| spur at the load, worse data value (tx) | -49.8 dBc, low range -44.0 dBc | -42.4 dBc, low range -43.9 dBc | -46.8 dBc, low range -44.6 dBc | |
-| edge_spacing, 8 mismatch samples (mismatch) | 0.31 to 1.50 degrees, 4 samples within 0.78 | | | at most 1.0 degree |
-| spur, 8 mismatch samples (mismatch) | -50.8 to -34.5 dBc | | | at most -30 dBc (stretch -36) |
-| stress, own (tx) | 2.10 V, low range 1.94 V | 1.99 V, low range 1.78 V | 2.11 V, low range 2.11 V | at most 1.98 V |
+| flip_settle (tx) | 17.9 ns, low range 14.2 ns | 7.6 ns, low range 14.8 ns | 26.7 ns, low range 23.0 ns | at most 50 ns |
+| pout_high (tx) | -11.98 dBm | -12.08 dBm | -11.93 dBm | at least -14 dBm |
+| pout_low (tx, low range) | -15.68 dBm | -15.62 dBm | -15.90 dBm | at least -20 dBm |
+| power_high (tx, worse code) | 0.867 mW | 0.697 mW | 1.175 mW | at most 0.9 mW at tt |
+| power_low_stretch (tx, low range, worse code) | 0.766 mW | 0.613 mW | 1.050 mW | at most 0.35 mW at tt, stretch |
+| spur at the load, worse data value (tx) | -48.8 dBc, low range -43.2 dBc | -41.5 dBc, low range -43.8 dBc | -47.4 dBc, low range -45.8 dBc | |
+| edge_spacing, 8 mismatch samples (mismatch) | 0.41 to 1.91 degrees, 1 sample within 1 | | | at most 1.0 degree |
+| spur, 8 mismatch samples (mismatch) | -41.5 to -31.9 dBc | | | at most -30 dBc (stretch -36) |
+| stress, own (tx) | 2.01 V, low range 1.94 V | 1.87 V, low range 1.78 V | 2.11 V, low range 2.11 V | at most 1.98 V |
 | bias_startup (bias_start, 100 ns and 1 ms ramps) | 2.20 uA | 1.68 uA | 3.00 uA | at least 1.0 uA |
-| bias_settle, own (bias_start) | 1895 ns | 1819 ns | 1855 ns | at most 1000 ns |
-| vbias_ripple, own (bias_start) | 0.15 % | 0.14 % | 0.13 % | at most 0.1 % |
-| lock range in free-running detuning (ring) | -5.27 to +2.69 % | -4.14 to +2.43 % | -6.29 to +2.93 % | |
-| lock_margin, own (ring) | 3.0 % | 1.5 % | 0.0 % | at least 1.0 % |
-| edge error at the first code, 50 % duty (ring) | 0.82 degrees | 1.52 degrees | 0.75 degrees | |
-| duty49, duty51, own (ring) | 1.25, 1.48 degrees | | | at most 1.0 degree at tt |
-| start_phase, own (ring) | 380 ns | 336 ns | 358 ns | at most 500 ns |
-| trim_settle, own (bias_trim) | 395 ns | 396 ns | 398 ns | at most 500 ns |
-| trim_step_middle, trim_step_outer, own (bias_trim) | 0.58, 2.97 % | 0.58, 2.99 % | 0.57, 2.95 % | at most 0.8 and 3.6 % |
-| trim_span, own (bias_trim) | 1.81 : 1 | 1.82 : 1 | 1.80 : 1 | at least 2 : 1 |
+| bias_settle, own (bias_start) | 1216 ns | 1861 ns | 1339 ns | at most 1000 ns |
+| vbias_ripple, own (bias_start) | 0.15 % | 0.14 % | 0.15 % | at most 0.1 % |
+| lock range in free-running detuning (ring) | -5.47 to +1.96 % | -4.48 to +2.45 % | -7.03 to +3.14 % | |
+| lock_margin, own (ring) | 2.5 % | 1.0 % | 1.0 % | at least 1.0 % |
+| edge error at the first code, 50 % duty (ring) | 0.62 degrees | 0.79 degrees | 1.20 degrees | |
+| duty49, duty51, own (ring) | 0.82, 1.01 degrees | | | at most 1.0 degree at tt |
+| start_phase, own (ring) | 447 ns | 447 ns | 269 ns | at most 500 ns |
+| trim_settle, own (bias_trim) | 480 ns | 477 ns | 489 ns | at most 500 ns |
+| trim_step_middle, trim_step_outer, own (bias_trim) | 0.58, 2.96 % | 0.58, 2.96 % | 0.58, 2.95 % | at most 0.8 and 3.6 % |
+| trim_span, own (bias_trim) | 1.81 : 1 | 1.81 : 1 | 1.80 : 1 | at least 2 : 1 |
 | inject_skew, own (inject) | 1.6 ps | 11.2 ps | 8.6 ps | at most 12 ps |
-| model_pout: model against transistors, output power (model) | 0.38 dB, low range 0.15 dB | 0.50 dB, low range 0.15 dB | 0.49 dB, low range 0.09 dB | within 1 dB |
-| pout_model_high, pout_model_low, own: model output power (model) | -11.72 dBm, low range -16.32 dBm | -11.46 dBm, low range -16.14 dBm | -11.62 dBm, low range -16.48 dBm | at least -14 and -20 dBm |
-| prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 2.93 deg, low range 2.92 deg | 2.92 deg, low range 2.92 deg | 2.93 deg, low range 2.94 deg | reported |
+| model_pout: model against transistors, output power (model) | 0.51 dB, low range 0.11 dB | 0.60 dB, low range 0.15 dB | 0.65 dB, low range 0.07 dB | within 1 dB |
+| pout_model_high, pout_model_low, own: model output power (model) | -11.46 dBm, low range -15.78 dBm | -11.41 dBm, low range -15.77 dBm | -11.26 dBm, low range -15.95 dBm | at least -14 and -20 dBm |
+| prbs_phase_error: model rms phase error, 64-bit PRBS at 120 kbps (model) | 2.93 deg, low range 2.93 deg | 2.93 deg, low range 2.92 deg | 2.93 deg, low range 2.94 deg | reported |
 
-The recorded codes, found on the extracted core, are 10 and 11 at tt, 29
-and 30 at ss_cold and 1 and 2 at ff_hot (trim/codes.csv,
-runs/trim_sweep.md), and every crossing of the specified ranges has a
-pair too.
+The recorded codes, found on the extracted core with the wire load
+estimates of kalo_combiner, are 10 and 11 at tt, 29 and 30 at ss_cold and
+1 and 2 at ff_hot (trim/codes.csv, runs/trim_sweep.md), and every
+crossing of the specified ranges has a pair too. Supply power is read at
+the worse code of the pair. The high range draws 0.867 mW at tt, 3.7 %
+under the 0.9 mW row, with an estimated wire load on every switching net
+of kalo_combiner and on the eighteen routes from the core to it
+(doc/failures/tx-power-wire-loads.rst).
 
 The drawn core (signoff/kalo_ring.toml) passes DRC (KLayout deck and
 Magic's full rules) and LVS (180 devices, 24 ports), covers 32,990 um2
@@ -100,12 +104,12 @@ core_spacing reads 0.290, 0.209 and 0.646 degrees at tt, ss_cold and
 ff_hot against 0.25, and the planted layout fault
 (tests/faults/ring_layout_open.patch) is caught by LVS.
 
-The whole-IP transients cost 6.6 to 7.4 CPU minutes for each simulated
-microsecond with eight benches sharing the cores (tx bench,
-cpu_min_per_us), about seven times the budget of 1
-(doc/failures/whole-ip-cpu.rst), a mismatch sample of 2.5 to 2.9 us 17.8
-to 21.4 CPU minutes, a model bench run 16.4 to 18.6 CPU minutes and a ring
-bench run 24.8 to 26.4 CPU minutes. The tx, model and ring benches run
+The whole-IP transients cost 2.7 to 2.9 CPU minutes for each simulated
+microsecond with the benches sharing the cores (tx bench,
+cpu_min_per_us), about three times the budget of 1
+(doc/failures/whole-ip-cpu.rst), a mismatch sample of 2.5 to 2.9 us 6.8
+to 8.1 CPU minutes, a model bench run 7.0 to 8.2 CPU minutes and a ring
+bench run 8.7 to 9.2 CPU minutes. The tx, model and ring benches run
 their independent simulations side by side. The phase_noise and ring_ramp
 benches are not run by the sign-off, because no row reads them; the
 phase-noise estimate is recorded in runs/phase_noise.md.
@@ -129,7 +133,7 @@ bench at one corner (`make tx CORNER=ss_cold RANGE=0`, `make mismatch`,
 `make ring`, `make bias_start`, `make bias_trim`, `make inject`,
 `make model`, `make phase_noise`, `make ring_ramp` for the lock after a
 supply ramp), record the trim sweep over the corners and crossings
-(`make trim`, which writes `trim/codes.csv`, about 15 minutes on 8 cores),
+(`make trim`, which writes `trim/codes.csv`, about 9 minutes on 7 cores),
 record the free-running frequency at every code (`make trim_curve`, which
 writes `runs/trim_curve.csv`), run the block benches at the crossings of
 the specified ranges (`make crossings`, which writes `runs/crossings.csv`),
@@ -179,45 +183,43 @@ matched (signoff/kalo_ring.toml). Every whole-IP bench simulates its
 capacitance-only extraction with the other blocks' schematics, and the
 whole transmitter locks and flips phase at tt, ss_cold and ff_hot in both
 ranges (tx bench, rows function_tt and function). The real-number model
-agrees with the transistors' output power within 0.50 dB at every
+agrees with the transistors' output power within 0.65 dB at every
 corner in both ranges (row model_pout). What is not met, or not built, is
 listed with its reason in `signoff/pending`, which `make test` prints
 after the sign-off. The largest misses are listed below.
 
 - The drawn core carries 29 to 32 fF of wiring on each ring node against
   the 10 fF that the schematic's estimate held, so the starving current
-  was raised by 1.32 and the high range now draws 0.896 mW at tt, 0.4 %
-  under the limit of 0.9 mW (doc/failures/layout-node-load.rst). Its own
-  row core_spacing misses at tt and ff_hot (doc/layout.rst).
-- Mismatch samples 3, 6, 7 and 8 at tt read 1.21, 1.29, 1.18 and
-  1.50 degrees of edge error on the extracted core, against 1 degree, and
-  the same eight samples read up to 2.47 degrees at ss_cold and 4.79
-  degrees at ff_hot (`make mismatch_corners`, runs/mismatch_corners.csv,
-  7 and 6 of 8 over 1 degree, every spur within -30 dBc). The
-  search from the pins keeps the code with the smallest 45 MHz sideband,
-  which hardly moves with detuning, so it does not tell the best code
-  (doc/failures/mismatch-recorded-code.rst).
-- The output cascode sees 2.10 V at tt and 1.99 V at ss_cold at a data
-  toggle in the high range, and a ring latch 2.11 V at ff_hot in both
-  ranges, against 1.98 V (own row stress).
+  was raised by 1.32, and by 1.38 in all once the routes to the combiner
+  and its own nets carried wire load estimates. The high range draws
+  0.867 mW at tt, 3.7 % under the limit, after the trim DAC was halved and
+  the edge buffers made lighter (doc/failures/layout-node-load.rst,
+  tx-power-wire-loads.rst). The core's own row core_spacing misses at tt
+  and ff_hot (doc/layout.rst).
+- Seven of the eight mismatch samples at tt read more than 1 degree of
+  edge error on the extracted core, up to 1.91 degrees, and the same eight
+  samples read up to 2.82 degrees at ss_cold and 5.36 degrees at ff_hot
+  (`make mismatch_corners`, runs/mismatch_corners.csv), where one sample
+  at each corner also misses the -30 dBc spur row. Each sample's error
+  follows its locked detuning, and the search from the pins keeps the code
+  with the smallest 45 MHz sideband, which hardly moves with detuning, so
+  it does not tell the best code (doc/failures/mismatch-recorded-code.rst).
+- The output cascode sees 2.01 V at tt at a data toggle in the high range,
+  and a ring latch 2.11 V at ff_hot in both ranges, against 1.98 V (own
+  row stress).
 - At ss_cold and ff_hot the recorded pairs lie in coarse trim steps, so one
-  code of a pair can sit up to 2.7 % from the best point
-  (runs/trim_sweep.md); at ff_hot code 1 sits at the upper end of the lock
-  range (own row lock_margin, 0 % against 1 %). The injection drivers'
-  skew misses at two crossings (runs/crossings.md), and in the tx bench at
-  slow process, 1.98 V and -20 C code 22 of the recorded pair slips 8
-  times in 2 us and the output cascode sees 2.23 V (runs/crossings_tx.md).
-- kalo_bias takes about 2 us to settle after a supply ramp against 1 us
-  (doc/bias.rst). At 49 and 51 % reference duty the ring's edge error
-  reads 1.25 and 1.48 degrees at tt on the extracted core (own rows duty49
-  and duty51), and the range of 45 to 55 % waits for a duty-cycle
-  corrector, because the first design left too much skew
-  (doc/failures/duty-corrector-residual.rst).
-- A whole-IP transient with the extracted core costs 6.6 to 7.4 CPU
+  code of a pair can sit up to 2.5 % from the best point
+  (runs/trim_sweep.md). The injection drivers' skew misses at two
+  crossings (runs/crossings.md), and in the tx bench at the crossings a
+  ring latch sees 2.11 V at 1.98 V supply (runs/crossings_tx.md), where
+  every crossing now locks at both codes.
+- kalo_bias takes 1.2 to 1.9 us to settle after a supply ramp against 1 us
+  (doc/bias.rst). At 51 % reference duty the ring's edge error reads
+  1.01 degrees at tt on the extracted core (own row duty51), and the range
+  of 45 to 55 % waits for a duty-cycle corrector, because the first design
+  left too much skew (doc/failures/duty-corrector-residual.rst).
+- A whole-IP transient with the extracted core costs 2.7 to 2.9 CPU
   minutes for each simulated microsecond against a budget of 1
-  (doc/failures/whole-ip-cpu.rst), so CI takes about 87 minutes of wall
-  time on 8 cores against the 30 minutes that the specification aims at,
-  after the benches were shortened and set side by side (146 minutes
-  before). The drawn core added its own configuration (DRC, LVS,
-  extraction and the ring_core row, about 2 minutes) and raised the
-  whole-IP benches' cost by about 40 %.
+  (doc/failures/whole-ip-cpu.rst). CI took 1,943 s (32 minutes) of wall
+  time on 8 cores in the run above, inside the 75 minutes that CI is held
+  to and close to the 30 minutes that the specification aims at.
