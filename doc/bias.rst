@@ -149,7 +149,8 @@ diodes xnd, xnp and xpd were then narrowed by 1.32, which gives the ring
 1.32 times the current at every code, and xpt with them, so the tail
 unit is unchanged. The routes from the core to the combiner's edge buffers
 and the combiner's own wire load estimates needed about 7 % more current
-at tt, and with the lighter edge buffers the scale was raised to 1.38 in
+at tt (the records of ``make trim`` at commits 730139b and 170fbbd,
+extracted core), and with the lighter edge buffers the scale was raised to 1.38 in
 all (doc/failures/tx-power-wire-loads.rst). The recorded sweep on the
 extracted core (trim/codes.csv, written by ``make trim`` and described in
 runs/trim_sweep.md) places the pairs as listed below. The step is the
@@ -214,6 +215,8 @@ ramp, both rails in phase so that they do not cancel. vbias_ripple_pct is
 the shift of either replica's mean current over the last 0.5 us of
 switching from its current before the switching, in percent. The swing at
 405 MHz itself (swing_n_pct, swing_p_pct) is printed for information.
+The figures are from ``make bias_start`` at each corner on commit ca1cd0d
+(schematic).
 
 +-------------------------------+--------+---------+--------+
 | Figure                        | tt     | ss_cold | ff_hot |

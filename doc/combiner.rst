@@ -213,8 +213,9 @@ Every run holds two correct flips at each code and no slip. The cascode
 peak of the high range is set at a data toggle
 (doc/failures/comb-flip-charge-sharing.rst), and at ff_hot a latch pfet of
 ring stage 1 sets the worst device voltage (own row stress).
-The model bench's transistor run puts the buffers and logic at 102 uW at
-tt in the high range (doc/datasheet.rst, section 6).
+The model bench's transistor run in the same sign-off run puts the
+buffers and logic at 102 uW at tt in the high range (extracted core,
+doc/datasheet.rst, section 6).
 
 7. Loads on other blocks
 ========================

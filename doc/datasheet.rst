@@ -110,7 +110,8 @@ A user finds the code from the pins. Starting at the code recorded for
 the conditions (trim/codes.csv), the code with the smallest 45 MHz
 sideband at rf is kept, probing at most four codes and never a code whose
 carrier slips against nine times the reference. The mismatch bench uses
-exactly this procedure. The recorded codes are listed below.
+exactly this procedure. The recorded codes are listed below (``make
+trim``, extracted core, trim/codes.csv).
 
 =============== ======= ==============================
 Conditions      Codes   Free-running detuning
