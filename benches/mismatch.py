@@ -117,8 +117,10 @@ def search(sample, recorded):
 
     Where the recorded code slips, the search first steps toward the lock
     range, judged by whether the carrier runs fast or slow. A code that
-    slips ends a walk in its direction, so the search never leaves the lock
-    range once it is inside."""
+    slips ends a walk in its direction. A probe counts a slip only where
+    the carrier wanders more than 90 degrees within its 0.2 us window, so a
+    slow slip, or a ring that has not locked again since the code step,
+    can pass as locked."""
     probed = {recorded: probe(sample, recorded)}
     start = recorded
     if probed[start][1]:

@@ -109,9 +109,24 @@ against the code at the three sign-off corners.
 A user finds the code from the pins. Starting at the code recorded for
 the conditions (trim/codes.csv), the code with the smallest 45 MHz
 sideband at rf is kept, probing at most four codes and never a code whose
-carrier slips against nine times the reference. The mismatch bench uses
-exactly this procedure. The recorded codes are listed below (``make
-trim``, extracted core, trim/codes.csv).
+carrier slips against nine times the reference. Under mismatch the ring
+can run free for some microseconds after a code step before the
+injection captures it, and a sideband read in that time does not belong
+to the code. A code is therefore judged only once its carrier holds its
+phase against nine times the reference.
+
+The mismatch bench follows this search with short probes. A probe steps
+the code, waits 0.2 us and reads the sideband and the slips at rf over
+the next 0.2 us; the first probe, at the recorded code, reads from 0.3 to
+0.5 us. The measured windows of 0.3 us open at least 0.5 us after the
+last code step. The bench counts a slip where the carrier's phase wanders
+more than 90 degrees from its mean within a window (doc/measurement.rst,
+section 5), so a ring that runs free but drifts less than that within
+the window reads no slip. The bench can therefore keep a code that slips
+slowly, or measure a code before the ring has locked again (section 7).
+
+The recorded codes are listed below (``make trim``, extracted core,
+trim/codes.csv).
 
 =============== ======= ==============================
 Conditions      Codes   Free-running detuning
@@ -249,30 +264,39 @@ the wire load estimates read 0.31 to 1.50 degrees with the same seeds
 The same eight samples were run at ss_cold and at ff_hot by ``make
 mismatch_corners`` (runs/mismatch_corners.csv, from commit 51cd4bb, extracted
 core, high range, the same circuits as the sign-off run). The table gives each sample's chosen code, the
-detuning of the eight uninjected stages of the locked ring
-(d = 18 t_s / T - 1), and its figures.
+detuning of the eight uninjected stages of the ring in its measured
+window (d = 18 t_s / T - 1), and its figures.
 
-====== ================================== ==================================
-Sample ss_cold                            ff_hot
-       code, detuning, edge error, spur   code, detuning, edge error, spur
-====== ================================== ==================================
-1      30, -0.47 %, 1.05 deg, -40.6 dBc   2, +0.10 %, 0.45 deg, -43.7 dBc
-2      30, -2.31 %, 2.82 deg, -34.6 dBc   3, -5.13 %, 5.11 deg, -32.1 dBc
-3      28, +2.12 %, 2.13 deg, -37.6 dBc   3, -5.30 %, 5.36 deg, -32.6 dBc
-4      31, -2.13 %, 2.82 deg, -39.0 dBc   2, +0.98 %, 1.04 deg, -38.9 dBc
-5      31, -0.65 %, 1.03 deg, -39.9 dBc   3, -1.10 %, 1.19 deg, -38.1 dBc
-6      30, +0.97 %, 1.35 deg, -35.9 dBc   1, +3.28 %, 3.29 deg, -20.0 dBc, 2 slips
-7      29, +1.84 %, 1.81 deg, -36.3 dBc   2, +0.97 %, 1.02 deg, -35.0 dBc
-8      30, +1.85 %, 2.05 deg, -28.8 dBc   2, +3.08 %, 3.11 deg, -33.1 dBc
-====== ================================== ==================================
+====== ================================================= =================================================
+Sample ss_cold                                           ff_hot
+       code, detuning, edge error, spur                  code, detuning, edge error, spur
+====== ================================================= =================================================
+1      30, -0.47 %, 1.05 deg, -40.6 dBc                  2, +0.10 %, 0.45 deg, -43.7 dBc
+2      30, -2.31 %, 2.82 deg, -34.6 dBc                  3, -5.13 %, 5.11 deg, -32.1 dBc
+3      28, +2.12 %, 2.13 deg, -37.6 dBc                  3, -5.30 %, 5.36 deg, -32.6 dBc
+4      31, -2.13 %, 2.82 deg, -39.0 dBc                  2, +0.98 %, 1.04 deg, -38.9 dBc
+5      31, -0.65 %, 1.03 deg, -39.9 dBc                  3, -1.10 %, 1.19 deg, -38.1 dBc
+6      30, +0.97 %, 1.35 deg, -35.9 dBc                  1, +3.28 %, 3.29 deg, -20.0 dBc, out of lock (b)
+7      29, +1.84 %, 1.81 deg, -36.3 dBc                  2, +0.97 %, 1.02 deg, -35.0 dBc
+8      30, +1.85 %, 2.05 deg, -28.8 dBc, out of lock (a) 2, +3.08 %, 3.11 deg, -33.1 dBc
+====== ================================================= =================================================
 
-One sample at each corner misses the -30 dBc spur row: sample 8 at ss_cold
-reads -28.8 dBc, and sample 6 at ff_hot, left at code 1 with 3.3 % of
-detuning, slips and reads -20.0 dBc. The edge row of 1 degree is missed by
-all eight samples at ss_cold and seven at ff_hot, where the search left
-samples up to 2.3 % and 5.3 % detuned, because the coarse trim steps at
-these corners and the sideband criterion of the search both leave the
-code far from the best point (doc/failures/mismatch-recorded-code.rst).
+Two of these records were measured out of lock, so their figures are not
+those of a locked transmitter. (a) Sample 8 at ss_cold was measured
+before the ring had locked again after the search's last code step, back
+to code 30. (b) Sample 6 at ff_hot was kept at code 1, a code that slips
+too slowly for its probe to count a slip; its measured windows count 2
+slips. Neither is a miss of the -30 dBc
+spur row, and the record holds no locked figure for these two samples.
+In the other fourteen records the bench counted no slip; that count can
+pass a slow slip (section 4), and their lock was not judged otherwise.
+
+The edge row of 1 degree is missed by the other seven samples at ss_cold,
+with 1.03 to 2.82 degrees, and by six of the other seven at ff_hot, with
+up to 5.36 degrees, where the search left samples up to 2.3 % and 5.3 %
+detuned, because the coarse trim steps at these corners and the sideband
+criterion of the search both leave the code far from the best point
+(doc/failures/mismatch-recorded-code.rst).
 
 8. Real-number model
 ====================
@@ -397,9 +421,12 @@ signoff/pending with its reason, and the sign-off run prints them.
   drawn core carries 29 to 32 fF of wiring on each ring node, about three
   times the schematic's estimate.
 - Mismatch at ss_cold and ff_hot: of the eight samples of ``make
-  mismatch_corners``, all eight at ss_cold and seven at ff_hot miss the
-  1 degree edge row, with up to 2.82 and 5.36 degrees, and one sample at
-  each corner misses the -30 dBc spur row (section 7).
+  mismatch_corners``, one at each corner was measured out of lock, sample
+  8 at ss_cold before the ring had locked again after the search's last
+  code step and sample 6 at ff_hot at a code that slips, so their figures
+  are not those of a locked transmitter. The other seven at ss_cold and
+  six of the other seven at ff_hot miss the 1 degree edge row, with up to
+  2.82 and 5.36 degrees (section 7).
 - Reference duty cycle: 51 % reads 1.01 degrees of edge error at tt
   against 1 degree (own row duty51), and 45 to 55 % needs a duty-cycle
   corrector (doc/failures/duty-corrector-residual.rst).

@@ -383,3 +383,22 @@ findings keep the numbers of that review.
      - Wire loads on every combiner net, half-current trim DAC, lighter
        edge buffers, law rescaled.
      - Row power_high at the worse code (tx bench).
+
+7. Mismatch records at the corners
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Corner spur misses of -28.8 and -20.0 dBc were read out of lock;
+       the 90 degree slip count passes a slow slip.
+     - medium
+     - Misses withdrawn; datasheet section 4 states the probe's limits.
+     - Open: pending row edge_spacing_corners.

@@ -37,7 +37,9 @@ The top cell kalo_tx has the ports below.
 A user finds the trim code from the pins: starting at the recorded code,
 the code with the smallest 45 MHz sideband at rf is kept, probing at most
 four codes and never a code whose carrier slips against nine times the
-reference. The mismatch bench uses the same procedure.
+reference. The mismatch bench follows it with short probes, whose slip
+count can pass a slow slip or a ring not yet locked again after a code
+step (datasheet, section 4).
 
 ## 2. Results
 
@@ -199,8 +201,11 @@ after the sign-off. The largest misses are listed below.
 - Seven of the eight mismatch samples at tt read more than 1 degree of
   edge error on the extracted core, up to 1.91 degrees, and the same eight
   samples read up to 2.82 degrees at ss_cold and 5.36 degrees at ff_hot
-  (`make mismatch_corners`, runs/mismatch_corners.csv), where one sample
-  at each corner also misses the -30 dBc spur row. Each sample's error
+  (`make mismatch_corners`, runs/mismatch_corners.csv). One sample at
+  each corner there was measured out of lock, sample 8 at ss_cold before
+  the ring had locked again after the search's last code step and sample 6
+  at ff_hot at a code that slips, so their spur figures are not those of a
+  locked transmitter (datasheet, section 7). Each sample's error
   follows its locked detuning, and the search from the pins keeps the code
   with the smallest 45 MHz sideband, which hardly moves with detuning, so
   it does not tell the best code (doc/failures/mismatch-recorded-code.rst).
