@@ -117,9 +117,8 @@ phase against nine times the reference.
 
 The mismatch bench follows this search with short probes. A probe steps
 the code, waits 0.2 us and reads the sideband and the slips at rf over
-the next 0.2 us; the first probe, at the recorded code, reads from 0.3 to
-0.5 us. The measured windows of 0.3 us open at least 0.5 us after the
-last code step. The bench counts a slip where the carrier's phase wanders
+the next 0.2 us. The measured windows of 0.3 us open at least 0.5 us
+after the last code step. The bench counts a slip where the carrier's phase wanders
 more than 90 degrees from its mean within a window (doc/measurement.rst,
 section 5), so a ring that runs free but drifts less than that within
 the window reads no slip. The bench can therefore keep a code that slips
@@ -426,7 +425,9 @@ signoff/pending with its reason, and the sign-off run prints them.
   code step and sample 6 at ff_hot at a code that slips, so their figures
   are not those of a locked transmitter. The other seven at ss_cold and
   six of the other seven at ff_hot miss the 1 degree edge row, with up to
-  2.82 and 5.36 degrees (section 7).
+  2.82 and 5.36 degrees (extracted core, section 7). The bench's slip
+  count can pass a slow slip (section 4,
+  doc/failures/mismatch-out-of-lock.rst).
 - Reference duty cycle: 51 % reads 1.01 degrees of edge error at tt
   against 1 degree (own row duty51), and 45 to 55 % needs a duty-cycle
   corrector (doc/failures/duty-corrector-residual.rst).

@@ -397,8 +397,9 @@ findings keep the numbers of that review.
      - Fix
      - Covered by
    * - 31
-     - Corner spur misses of -28.8 and -20.0 dBc were read out of lock;
-       the 90 degree slip count passes a slow slip.
+     - Spur misses of -28.8 and -20.0 dBc (make mismatch_corners,
+       extracted) were read out of lock; the 90 degree count passes slow
+       slips.
      - medium
      - Misses withdrawn; datasheet section 4 states the probe's limits.
-     - Open: pending row edge_spacing_corners.
+     - Open: pending row mismatch_lock_check.

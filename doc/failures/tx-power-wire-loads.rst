@@ -100,18 +100,18 @@ the DAC raises the estimated bias mismatch by about 5 % (doc/bias.rst,
 section 7), which is small against the spread between the two last rows,
 so the half-current DAC was kept.
 
-At the slow and fast corners (``make mismatch_corners`` at commit
-51cd4bb, runs/mismatch_corners.csv) the edge errors read 1.03 to 2.82
-degrees at ss_cold and 0.45 to 5.36 degrees at ff_hot, against 0.76 to
-2.47 and 0.52 to 4.79 degrees without the wire loads. One sample at each
-corner was measured out of lock: sample 8 at ss_cold before the ring had
-locked again after the search's last code step, and sample 6 at ff_hot
+At the slow and fast corners (``make mismatch_corners`` at commit 51cd4bb,
+runs/mismatch_corners.csv, extracted core) the edge errors read 1.03 to
+2.82 degrees at ss_cold and 0.45 to 5.36 degrees at ff_hot, against 0.76
+to 2.47 and 0.52 to 4.79 degrees without the wire loads. One sample at
+each corner was measured out of lock: sample 8 at ss_cold before the ring
+had locked again after the search's last code step, and sample 6 at ff_hot
 at code 1, a code that slips. Their spur figures are therefore not those
-of a locked transmitter (datasheet, section 7). A variant with the edge
-buffers at their former sizes read 0.59 to 2.90 degrees at ss_cold
-(variant netlist, not kept), so the lighter buffers do not cause the
-edge errors. The loaded netlists before this fix have no pair at ss_cold
-and were not run there.
+of a locked transmitter (doc/failures/mismatch-out-of-lock.rst). A variant
+with the edge buffers at their former sizes read 0.59 to 2.90 degrees at
+ss_cold (variant netlist, not kept), so the lighter buffers do not cause
+the edge errors. The loaded netlists before this fix have no pair at
+ss_cold and were not run there.
 
 5. Benches met on the way
 =========================

@@ -201,7 +201,8 @@ after the sign-off. The largest misses are listed below.
 - Seven of the eight mismatch samples at tt read more than 1 degree of
   edge error on the extracted core, up to 1.91 degrees, and the same eight
   samples read up to 2.82 degrees at ss_cold and 5.36 degrees at ff_hot
-  (`make mismatch_corners`, runs/mismatch_corners.csv). One sample at
+  (`make mismatch_corners`, runs/mismatch_corners.csv, extracted core).
+  One sample at
   each corner there was measured out of lock, sample 8 at ss_cold before
   the ring had locked again after the search's last code step and sample 6
   at ff_hot at a code that slips, so their spur figures are not those of a
